@@ -1,0 +1,31 @@
+* SLOTA bench fixture: detector, reference, RANGE drive and output load around the channel
+.param cdet=1p range_slow=0 q=20f tstart=2u
+
+xdut in out range iref vdd 0 slota
+
+* The DC solver can otherwise settle with the reset off and IN pulled away through gmin by the
+* leakage. The start-up bench shows that a real power-up reaches this state.
+.nodeset v(in)={vdd-0.45} v(xdut.core)={vdd-0.42}
+
+* detector, collecting electrons, so its charge and leakage leave IN
+cdet in 0 {cdet}
+isig in 0 dc 0 ac 1 pulse(0 {q/10n} {tstart} 2n 2n 8n)
+
+* 1 nA leakage with its shot noise 2qI
+* ngspice current sources are silent, so the noise comes from a resistor with no DC across it,
+* R = 2kT/(qI) at 300.15 K, whose short-circuit noise current 4kT/R is copied into IN. R grows
+* in proportion to the absolute temperature (tc1 = 1/300.15), so the copy stays 2qI at every
+* corner. leak_start is the leakage at t = 0, which the start-up bench sets to zero.
+.param leak_start=1n
+ileak in 0 dc 1n pwl(0 {leak_start} 10u 1n)
+vleakshort leakhigh 0 0
+rleakshot leakhigh leaklow 51.73meg tc1=3.3317e-3
+vleaksense leaklow 0 0
+fleak in 0 vleaksense 1
+
+* RANGE through 1 kOhm with 1 ns edges
+vrange rangedrive 0 pulse({range_slow*vdd} {range_slow*vdd} 0 1n 1n)
+rrange rangedrive range 1k
+
+* next stage
+cout out 0 2p

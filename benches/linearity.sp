@@ -1,0 +1,21 @@
+SLOTA linearity, eight charges from 0.5 to 40 fC in one session
+.include ../cells/slota.spice
+.include fixture.spice
+.include supply.spice
+.param range_slow=0 q=20f tstart=2u
+.option method=gear
+
+.control
+set num_threads=1
+echo "charge peak" > peaks.txt
+foreach charge 0.5e-15 1e-15 2e-15 5e-15 10e-15 20e-15 30e-15 40e-15
+  alterparam q=$charge
+  reset
+  tran 2n 8u 0 2n
+  meas tran baseline find v(out) at=1.99u
+  meas tran lowest min v(out) from=2u to=8u
+  let amplitude = baseline - lowest
+  echo "$charge $&amplitude" >> peaks.txt
+end
+.endc
+.end

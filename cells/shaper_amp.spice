@@ -1,0 +1,101 @@
+* SLOTA shaper amplifier, two-stage Miller
+.subckt shaper_amp INN INP OUT RS RSB IB VDD VSS
+
+* Bias: one nfet_01v8 unit (w=16 l=2) per 10 uA, each with a
+* 7.9 kOhm source resistor (79 mV at 10 uA). The degeneration lowers the
+* noise current of the tail and output sink; long L and equal units for matching.
+* MB: diode that holds the IB pin.
+XMB IB IB MBS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRB MBS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+* RF, MCF: 51 kOhm and a 10x10 um MOS capacitor (about 0.85 pF plus
+* the mirror gates) low-pass the mirror gate line near 1 MHz, so the noise of
+* MB does not reach the tail and the output sink at high frequency.
+XRF IB NBG VSS sky130_fd_pr__res_high_po w=0.35 l=50
+XMCF VSS NBG VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* MT: tail, 5 units = 50 uA; low overdrive keeps it saturated at 0.29 V
+* (ss, -20 C, 1.62 V, INP = 0.85 V).
+XMT1 TAIL NBG MT1S VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRT1 MT1S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XMT2 TAIL NBG MT2S VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRT2 MT2S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XMT3 TAIL NBG MT3S VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRT3 MT3S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XMT4 TAIL NBG MT4S VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRT4 MT4S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XMT5 TAIL NBG MT5S VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRT5 MT5S VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+* M1 (INN), M2 (INP): nfet_01v8_lvt input pair, 2 fingers of 60/0.5 each side;
+* wide for moderate inversion, gm/Id about 24 (gm = 0.61 mS per side at 25 uA) for
+* about 9 nV/rtHz white; 60 um2 of gate per side puts the flicker corner near 10 kHz.
+* INN drives the diode side, so OUT inverts INN.
+XM1A ND INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2A N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM1B ND INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+XM2B N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* M3, M4: pfet_01v8_lvt mirror load, 24/3: long and narrow for low gm (noise)
+* and low flicker, short enough that Vsg (about 0.8 V) leaves M1 saturated at
+* INP = 1.5 V, 1.98 V, ff, 85 C.
+XM3 ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XM4 N1 ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* M6: second-stage common source, 4 fingers of 32/1 at 70 uA: gm6 = 0.81 mS puts the
+* output pole near 50 MHz with 2 pF plus the feedback; L = 1 for second-stage gain.
+XM6A OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM6B OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM6C OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XM6D OUT N1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+* M7: output sink, 7 bias units = 70 uA; OUT stays linear down to 0.57 V at
+* ss, -20 C, 1.62 V.
+XM7A OUT NBG M7AS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7A M7AS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XM7B OUT NBG M7BS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7B M7BS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XM7C OUT NBG M7CS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7C M7CS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XM7D OUT NBG M7DS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7D M7DS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XM7E OUT NBG M7ES VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7E M7ES VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XM7F OUT NBG M7FS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7F M7FS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+XM7G OUT NBG M7GS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR7G M7GS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7
+* Compensation. RZ (2.46 kOhm, about 2/gm6) puts the Miller zero in the
+* left half plane. CCA: fast range, 4 MIM units of 0.875 pF = 3.50 pF (GBW about 23 MHz).
+XRZ N1 NZ VSS sky130_fd_pr__res_high_po w=0.35 l=1.5
+XCCA1 NZ OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCA2 NZ OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCA3 NZ OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCA4 NZ OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+* CCB: slow range adds 12 units = 10.50 pF (4x in all, a quarter of the GBW),
+* through RZB (1.46 kOhm) and MS1 (about 0.4 kOhm), which keep the zero of
+* this branch in the left half plane at every corner.
+XRZB N1 NB VSS sky130_fd_pr__res_high_po w=0.35 l=0.5
+XCCB1 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB2 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB3 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB4 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB5 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB6 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB7 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB8 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB9 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB10 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB11 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+XCCB12 PA OUT sky130_fd_pr__cap_mim_m3_1 w=20.77 l=20.77
+* MS1: TG, on when RS is high (slow); N 4/0.15, P 16/0.35 for a low on-resistance
+* at 0.9 to 1.4 V.
+XMS1N NB RS PA VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMS1P NB RSB PA VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* MS2: TG, on when RS is low (fast): shorts CCB (PA to OUT) so the idle segment
+* never floats; minimum size, it carries no signal current.
+XMS2N PA RSB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS2P PA RS OUT VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* wire loads, estimated, dropped once drawn
+CW1 N1 VSS 5f
+CW2 ND VSS 3f
+CW3 OUT VSS 6f
+CW4 TAIL VSS 4f
+CW5 NZ VSS 3f
+CW6 PA VSS 4f
+CW7 NBG VSS 5f
+.ends shaper_amp

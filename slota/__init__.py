@@ -1,0 +1,1 @@
+"""SLOTA product measurements: read ngspice bench output and print sign-off figures."""
