@@ -38,21 +38,24 @@ xmnifd nif nif VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 p
 xmnif VGFR nif VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * VGF buffer, PMOS input because VGF can sit near 0.2 V
-xmgfa dgf vgff tgf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgfb VGF VGF tgf VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgfc dgf dgf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgfd VGF dgf VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The offset between the VGF and VGP buffers sets the reset's pole-zero match, so the pair and
+* the mirror are large.
+xmgfa dgf vgff tgf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmgfb VGF VGF tgf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmgfc dgf dgf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmgfd VGF dgf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VGP buffer, the same, driving the pole-zero stack's gates
-xmgpa dgp vgff tgp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgpb VGP VGP tgp VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmgpc dgp dgp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgpa dgp vgff tgp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmgpb VGP VGP tgp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmgpc dgp dgp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * gate-line filters near 5 kHz
 * Poly would need millimetres for megohms, so the resistors are long triode MOS stacks. Each
-* stack's type keeps it conducting at slow_cold: NMOS for the low nodes p6 and VGFR, lvt PMOS
-* with its well on its own line for n4, IREF and V1R.
+* stack's type keeps it conducting at every corner: NMOS for the low node p6, lvt PMOS with its
+* well on its own line for n4, IREF, V1R, n3 and p5. VGFR runs from 0.2 V at slow_cold to 1.3 V
+* at fast_hot, so each of its NMOS units has an lvt PMOS beside it.
 * The NMOS units are 0.5 um wide because nfet_01v8 at 0.42 by 20 um fails the ss operating point.
 xrf6_1 p6 VDD rf6_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrf6_2 rf6_1 VDD rf6_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -75,14 +78,23 @@ xrfs_4 rfs_3 VSS VBNS IREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=
 xcfs VBNS VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * replica line into the VGF and VGP buffers, so If's noise does not reach the gates
+* An NMOS unit alone is nearly off at fast_hot, and vgff then lagged VGFR by 45 mV after 1 ms.
 xrfg_1 VGFR VDD rfg_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_1 VGFR VSS rfg_1 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_2 rfg_1 VDD rfg_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_2 rfg_1 VSS rfg_2 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_3 rfg_2 VDD rfg_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_3 rfg_2 VSS rfg_3 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_4 rfg_3 VDD rfg_4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_4 rfg_3 VSS rfg_4 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_5 rfg_4 VDD rfg_5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_5 rfg_4 VSS rfg_5 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_6 rfg_5 VDD rfg_6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_6 rfg_5 VSS rfg_6 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_7 rfg_6 VDD rfg_7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_7 rfg_6 VSS rfg_7 VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrfg_8 rfg_7 VDD vgff VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrfgp_8 rfg_7 VSS vgff VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcfg vgff VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * V1R to the shaper
@@ -98,10 +110,10 @@ xrf3_2 rf3_1 VSS rf3_2 n3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0
 xrf3_3 rf3_2 VSS rf3_3 n3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf3_4 rf3_3 VSS VBN3 n3 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf3 VBN3 VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-xrf5_1 p5 VDD rf5_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf5_2 rf5_1 VDD rf5_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf5_3 rf5_2 VDD rf5_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf5_4 rf5_3 VDD VBP5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf5_1 p5 VSS rf5_1 p5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf5_2 rf5_1 VSS rf5_2 p5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf5_3 rf5_2 VSS rf5_3 p5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf5_4 rf5_3 VSS VBP5 p5 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf5 VDD VBP5 sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * wire loads, estimated

@@ -84,7 +84,9 @@ the first review of the plan. R2-1 and R2-2 are the two cases of a second review
      - A V1R filter with its corner below 10 Hz needs tens of ms to settle, and a start-up
        bench that took its final values from the end of a 1 ms run would pass it unsettled.
      - serious
-     - The V1R filter's corner is near 5 kHz, like the M4 and M6 gate lines. The startup
+     - The V1R filter is one lvt PMOS unit and 10 pF, with its corner at 3.8 kHz at
+       slow_cold, 15 kHz at tt and 30 kHz at fast_hot (scratch AC run on the noise_fast deck).
+       Its noise is counted in .noise, 2% of the output noise power at 1 us and tt. The startup
        bench takes each final value from the DC operating point.
      - startup, noise_slow
    * - R2-2
