@@ -3,6 +3,10 @@
 
 xdut in out range iref vdd 0 slota
 
+* With the default reltol the operating point can leave CORE a millivolt off, and OUT then
+* drifts through the first microseconds of every transient.
+.option reltol=1e-5
+
 * The DC solver can otherwise settle with the reset off and IN pulled away through gmin by the
 * leakage. The start-up bench shows that a real power-up reaches this state.
 .nodeset v(in)={vdd-0.45} v(xdut.core)={vdd-0.42}

@@ -3,9 +3,7 @@ SLOTA noise, 1 us range: 1 fC gain, then output noise
 .include fixture.spice
 .include supply.spice
 .param range_slow=1 q=1f tstart=2u
-* With the default reltol the operating point can leave CORE a millivolt off, and OUT then
-* drifts through the first microseconds of the transient.
-.option method=gear reltol=1e-5
+.option method=gear
 
 .control
 set num_threads=1

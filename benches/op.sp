@@ -3,9 +3,7 @@ SLOTA operating point and CSA window margins, after a settled transient
 .include fixture.spice
 .include supply.spice
 .param range_slow=0 q=0 tstart=100u
-* With the default reltol the operating point can leave CORE a millivolt off, and OUT then
-* drifts through the first microseconds of the transient.
-.option method=gear reltol=1e-5
+.option method=gear
 
 * Margins follow the window budget: reset sink headroom (VGF above 0.1 V), CORE above node A
 * plus M3's saturation voltage, CORE plus a 40 fC step (0.2 V) below node B less M5's, M4 and

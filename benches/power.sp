@@ -3,9 +3,7 @@ SLOTA idle power, from a transient
 .include fixture.spice
 .include supply.spice
 .param range_slow=0 q=0 tstart=2u
-* With the default reltol the operating point can leave CORE a millivolt off, and OUT then
-* drifts through the first microseconds of the transient.
-.option method=gear reltol=1e-5
+.option method=gear
 
 * the bench reference's 10 uA counts as drawn from VDD
 .control

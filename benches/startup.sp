@@ -2,9 +2,7 @@ SLOTA start-up: 10 us ramp of VDD and IREF, 1 ms transient, then a 20 fC pulse
 .include ../cells/slota.spice
 .include fixture.spice
 .param range_slow=0 q=20f tstart=1m leak_start=0
-* With the default reltol the operating point can leave CORE a millivolt off, and OUT then
-* drifts through the first microseconds of the transient.
-.option method=gear reltol=1e-5
+.option method=gear
 
 * The DC values belong to the operating point, the ramps to the transient. The detector's
 * leakage comes up with the supply.

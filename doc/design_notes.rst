@@ -124,10 +124,10 @@ Gain too high and peaking short in the channel
    pulse_fast and pulse_slow, schematic).
 
 Linearity at fast_hot
-   The linearity bench gives 2.15% of full scale at fast_hot in the 250 ns range and 1.86% in
-   the 1 us range, against 0.10% and 0.17% at tt (signoff sim linearity, schematic). The op
-   bench puts CORE at 1.646 V with a = 0.364 V at fast_hot, so a 40 fC step of 0.2 V drives M5
-   out of saturation (top margin -339 mV on BSIM's saturation voltage). The top of the CSA
+   The linearity bench gives 2.21% of full scale at fast_hot in the 250 ns range and 1.93% in
+   the 1 us range, against 0.11% and 0.13% at tt (CI run of signoff run, schematic). The op
+   bench puts CORE at 1.648 V with a = 0.364 V at fast_hot, so a 40 fC step of 0.2 V drives M5
+   out of saturation (top margin -341 mV on BSIM's saturation voltage, signoff sim op). The top of the CSA
    window binds at fast_hot, as the window budget expected for a below about 0.47 V. The row is
    open in signoff/pending. Raising a at fast_hot, or lowering the headroom that M5 and M6 take,
    is the fix to try next.
@@ -147,17 +147,18 @@ Operating point a millivolt off
    against 4.49 mV/fC from 20 fC, which put the ENC estimate at 303 e. OUT drifted by 1.3 mV in
    the first microsecond of the transient, because the operating point, solved to the default
    reltol of 1e-3, left CORE about 1 mV from equilibrium, and CORE then relaxed through the
-   reset. Every transient bench now sets reltol to 1e-5, and OUT stays flat to 10 uV before the
-   pulse.
+   reset. The shared bench fixture now sets reltol to 1e-5, and OUT stays flat to 10 uV before
+   the pulse.
 
 Noise
 -----
 
 ENC in the 1 us range over the limit at slow_hot
-   After the shaper was retuned the noise benches gave 217.9 e at 250 ns and 249.1 e at 1 us at
-   tt, and 249.9 e and 277.6 e at slow_hot (signoff sim noise_fast and noise_slow, schematic).
+   The noise benches give 217.5 e at 250 ns and 247.2 e at 1 us at tt (CI run of signoff run,
+   schematic), and 249.9 e and 275.8 e at slow_hot (signoff sim noise_fast and noise_slow).
    At tt in the 1 us range the output noise power splits into the CSA (31%, of which the reset
-   stack is about 25%), the detector leakage's shot noise (18%, about 107 e, fixed by the
-   detector), the bias tree (18%, mostly flicker noise of the IREF diode and the PMOS reference
-   chain), the shaper amplifier (17.5%), Rd (10%) and Ri (6%). The enc rows wait for the
+   stack is 25%), the detector leakage's shot noise (18%, about 107 e, fixed by the detector),
+   the shaper amplifier (18%), the bias tree (17%, mostly flicker noise of the IREF diode and
+   the PMOS reference chain), Rd (10%) and Ri (6%), from the per-device summary of signoff sim
+   noise_slow. The enc rows wait for the
    extracted core in any case, and the 1 us row is listed with this figure.
