@@ -1,37 +1,79 @@
-* SLOTA bias tree: mirrors from IREF, filtered gate lines, reset replica buffers
+* SLOTA bias tree: one reference, wide-swing cascoded mirrors, filtered gate lines, reset replica buffers
 .subckt bias_tree IREF VBN4 VBN3 VBP5 VBP6 VBNS VGFR VGF VGP V1R V1RF IBSH VDD VSS
 
 * reference, 10 uA pushed into IREF
-xmnr IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Rb, about 20 kOhm, holds each cascode gate 0.2 V beyond its mirror gate, so an NMOS output
+* needs about 0.4 V and a PMOS output about 0.45 V. Mirror devices are long for low flicker.
+xmnr nm ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnrc ng IREF nm VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrnb IREF ng VSS sky130_fd_pr__res_high_po w=0.35 l=17
 
-* PMOS reference at M6's current density
-xmn6 p6 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp6 p6 p6 VDD VDD sky130_fd_pr__pfet_01v8 w=19.54 l=1 ad=5.667 as=5.667 pd=39.66 ps=39.66
+* NMOS outputs, 10 uA each unless noted, one per branch and per channel
+* PMOS master
+xmno1 no1m ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno1c pc IREF no1m VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* VBP5 diode
+xmno2 no2m ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno2c p5 IREF no2m VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* VBP6 diode
+xmno3 no3m ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno3c p6 IREF no3m VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* M1R's sink, 37.5 uA
+* Its gate is not filtered, because a slow sink lets V1R overshoot at power-up and VGFR then
+* comes back at the slew that If allows. Its noise reaches the CSA only through filtered lines.
+xmno4 no4m ng VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=6 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmno4c V1R IREF no4m VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
 
-* PMOS mirror outputs, 10 uA each unless noted
-xmpa n4 p6 VDD VDD sky130_fd_pr__pfet_01v8 w=19.54 l=1 ad=5.667 as=5.667 pd=39.66 ps=39.66
-xmpb n3 p6 VDD VDD sky130_fd_pr__pfet_01v8 w=19.54 l=1 ad=5.667 as=5.667 pd=39.66 ps=39.66
-xmpc IBSH p6 VDD VDD sky130_fd_pr__pfet_01v8 w=19.54 l=1 ad=5.667 as=5.667 pd=39.66 ps=39.66
-* 1 uA for the If reference
-xmpd nif p6 VDD VDD sky130_fd_pr__pfet_01v8 w=1.954 l=1 ad=0.5667 as=0.5667 pd=4.488 ps=4.488
-* 2 uA tails of the two buffers
-xmpe tgf p6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.908 l=1 ad=1.133 as=1.133 pd=8.396 ps=8.396
-xmpf tgp p6 VDD VDD sky130_fd_pr__pfet_01v8 w=3.908 l=1 ad=1.133 as=1.133 pd=8.396 ps=8.396
+* PMOS master, the same self-biased cascode
+xmpr pm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmprc pg pc pm VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrpb pg pc VSS sky130_fd_pr__res_high_po w=0.35 l=17
 
-* M1R's sink, 37.5 uA, straight from IREF
-* A filtered gate here would let V1R overshoot at power-up, and VGFR would then come down at
-* the slew that If allows. Its noise reaches the CSA only through filtered lines.
-xm1rs V1R IREF VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* PMOS outputs, 10 uA each unless noted
+* M4 replica
+xmpo1 po1m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo1c n4 pc po1m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* NMOS cascode gate
+xmpo2 po2m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo2c n3 pc po2m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* shaper bias
+xmpo3 po3m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo3c IBSH pc po3m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* If reference, 1.25 uA, for If near 12 nA
+xmpo4 po4m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpo4c nif pc po4m VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* tails of the two buffers, 2 uA each
+xmpo5 po5m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmpo5c tgf pc po5m VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmpo6 po6m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
+xmpo6c tgp pc po6m VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* follower sink line
+xmpo7 po7m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo7c ns pc po7m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* M4 replica at M4's current density
-xmn4 n4 n4 VSS VSS sky130_fd_pr__nfet_01v8 w=3.26 l=9.01 ad=0.9454 as=0.9454 pd=7.1 ps=7.1
+* M4 replica, one finger of M4 with 32 times its degeneration
+xmn4 n4 n4 r4_1 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xr4_1 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_2 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_3 r4_3 r4_4 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_4 r4_4 r4_5 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_5 r4_5 r4_6 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_6 r4_6 r4_7 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_7 r4_7 r4_8 VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_8 r4_8 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
 
-* NMOS cascode gate, a weak diode so that node A sits near 0.55 V
+* NMOS cascode gate, a weak diode so that node A sits near 0.59 V at tt
 xmn3 n3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS cascode gate
-xmn5 p5 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmp5 p5 p5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Sized so that node B sits about 0.15 V below VDD with M6 near weak inversion.
+xmp5 p5 p5 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+
+* M6 replica at M6's current density (M6 is 2.5 of it)
+xmp6 p6 p6 VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2
+
+* follower sink replica, 10 uA per 2/2 um
+xmns ns ns VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * If, 10 nA: both ends in weak inversion so the sink needs only about 0.1 V
 xmnifd nif nif VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -54,7 +96,7 @@ xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 p
 * gate-line filters near 5 kHz
 * Poly would need millimetres for megohms, so the resistors are long triode MOS stacks. Each
 * stack's type keeps it conducting at every corner: NMOS for the low node p6, lvt PMOS with its
-* well on its own line for n4, IREF, V1R, n3 and p5. VGFR runs from 0.2 V at slow_cold to 1.3 V
+* well on its own line for n4, ns, V1R, n3 and p5. VGFR runs from 0.2 V at slow_cold to 1.3 V
 * at fast_hot, so each of its NMOS units has an lvt PMOS beside it.
 * The NMOS units are 0.5 um wide because nfet_01v8 at 0.42 by 20 um fails the ss operating point.
 xrf6_1 p6 VDD rf6_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -66,15 +108,17 @@ xrf6_6 rf6_5 VDD rf6_6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 
 xrf6_7 rf6_6 VDD rf6_7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrf6_8 rf6_7 VDD VBP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf6 VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
-* M4's own gate, about 8.5 pF, is this filter's capacitor
+* M4's gate needs a capacitor to VSS well above its own gate-source capacitance, or the gate
+* follows the source and the degeneration is lost in the noise.
 xrf4_1 n4 VSS rf4_1 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf4_2 rf4_1 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcf4 VBN4 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * sink line for the follower
-xrfs_1 IREF VSS rfs_1 IREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfs_2 rfs_1 VSS rfs_2 IREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfs_3 rfs_2 VSS rfs_3 IREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrfs_4 rfs_3 VSS VBNS IREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfs_1 ns VSS rfs_1 ns sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfs_2 rfs_1 VSS rfs_2 ns sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfs_3 rfs_2 VSS rfs_3 ns sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrfs_4 rfs_3 VSS VBNS ns sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcfs VBNS VSS sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * replica line into the VGF and VGP buffers, so If's noise does not reach the gates
@@ -98,10 +142,14 @@ xrfgp_8 rfg_7 VSS vgff VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as
 xcfg vgff VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * V1R to the shaper
-* One unit keeps the time constant near 50 us at slow_cold, where the unit is barely on, so V1RF
-* settles within the start-up budget. 10 pF keeps its kT/C noise near 20 uV.
+* The resistor's noise in the shaping band falls as 1/(tau C), so the time constant is held near
+* 50 us (start-up) and C is made large. The NMOS unit carries the line at slow_cold, where V1R
+* is low and the PMOS units are barely on.
 xrf1_1 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcf1 V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xrf1_2 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf1_3 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcf1a V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1b V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * cascode gate lines
 * Nodes A and B are capacitive in the shaping band, so noise on a cascode gate reaches CORE.

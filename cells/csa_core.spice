@@ -5,13 +5,24 @@
 * 160 um keeps Vsg near 0.55 V at tt for the top of the window at fast_hot
 xm1 a IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9
 
-* folded cascode
-* M4 and M6 from slota/sizing.py: thermal fraction 0.45 and flicker fraction 0.5 at 1 us for
-* M4, M6 at 1 um for output resistance. M3 and M5 are lvt so that nodes A and B keep headroom.
-xm4 a VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=110.9 l=9.01 nf=12 ad=17.42 as=17.42 pd=123.9 ps=123.9
-xm3 CORE VBN3 a VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-xm5 CORE VBP5 b VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=46.71 ps=46.71
-xm6 b VBP6 VDD VDD sky130_fd_pr__pfet_01v8 w=78.16 l=1 nf=8 ad=12.75 as=12.75 pd=90.54 ps=90.54
+* folded cascode, current source M4
+* The kit's nfet_01v8 noise model puts a saturated M4 at about 2.4 times M1's white noise per
+* unit of gm, so no plain M4 fits the window at a thermal fraction below one. M4 is degenerated
+* by 1.1 kOhm (0.32 V at tt) and runs near weak inversion, which leaves the resistor's 4kT/R as
+* the main term: thermal fraction 0.41, flicker 0.08 (250 ns) and 0.26 (1 us), measured at tt.
+* 32 fingers so that the bias tree's replica is exactly one finger.
+xm4 a VBN4 s4 VSS sky130_fd_pr__nfet_01v8 w=240 l=1.5 nf=32 ad=35.89 as=35.89 pd=257.1 ps=257.1
+xr4a s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4b s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4c s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4d s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xm3 CORE VBN3 a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.525 pd=47.61 ps=47.61
+
+* output branch, 24 uA, M5 and M6 wide and near weak inversion
+* Together they take about 0.18 V, so 40 fC still fits above CORE at fast_hot, where a is
+* 0.36 V. M6's thermal fraction is 0.19 at tt.
+xm5 CORE VBP5 b VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
+xm6 b VBP6 VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
 * Cf, 200 fF so that 40 fC moves CORE by 0.2 V, bottom plate on the low-impedance side
 xcf IN CFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
@@ -33,19 +44,20 @@ xmf10 f10 VGF f9 CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 
 xmf11 f11 VGF f10 CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmf12 IN VGF f11 CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pole-zero copy, N = 20 units a position, one instance a position
-xmpz1 p1 VGP CORE CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz2 p2 VGP p1 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz3 p3 VGP p2 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz4 p4 VGP p3 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz5 p5 VGP p4 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz6 p6 VGP p5 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz7 p7 VGP p6 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz8 p8 VGP p7 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz9 p9 VGP p8 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz10 p10 VGP p9 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz11 p11 VGP p10 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz12 X VGP p11 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
+* pole-zero copy, N = 40 units a position, one instance a position
+* N = 40 halves Rd and Ri against N = 20 for the same time constants.
+xmpz1 p1 VGP CORE CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz2 p2 VGP p1 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz3 p3 VGP p2 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz4 p4 VGP p3 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz5 p5 VGP p4 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz6 p6 VGP p5 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz7 p7 VGP p6 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz8 p8 VGP p7 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz9 p9 VGP p8 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz10 p10 VGP p9 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz11 p11 VGP p10 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
+xmpz12 X VGP p11 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
 
 * replicas
 * M1R is M1/8 at I1/8, so V1R sits where IN idles.
@@ -53,9 +65,11 @@ xm1r V1R V1R VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=4.35 as=4.35
 * one reset unit at If, diode connected; the bias tree sinks If and buffers VGFR
 xmf0 VGFR VGFR V1R V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* follower to the differentiator, outside the loop, lvt for headroom at slow_cold, 30 uA
-xmsf VDD CORE FOL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-xmsfs FOL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* follower to the differentiator, outside the loop, lvt for headroom at slow_cold
+* 60 uA because it drives Cd, about 9.4 pF. Wide so that FOL keeps 0.1 V over its sink at
+* slow_cold.
+xmsf VDD CORE FOL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xmsfs FOL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire loads, estimated, dropped once the core is drawn
 cwa a VSS 20f
