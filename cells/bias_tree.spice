@@ -4,25 +4,25 @@
 * reference, 10 uA pushed into IREF
 * Rb, about 20 kOhm, holds each cascode gate 0.2 V beyond its mirror gate, so an NMOS output
 * needs about 0.4 V and a PMOS output about 0.45 V. Mirror devices are long for low flicker.
-xmnr nm ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmnrc ng IREF nm VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnr nm ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnrc ng IREF nm VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrnb IREF ng VSS sky130_fd_pr__res_high_po w=0.35 l=17
 
 * NMOS outputs, 10 uA each unless noted, one per branch and per channel
 * PMOS master
-xmno1 no1m ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmno1c pc IREF no1m VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno1 no1m ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmno1c pc IREF no1m VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * VBP5 diode
-xmno2 no2m ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmno2c p5 IREF no2m VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno2 no2m ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmno2c p5 IREF no2m VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * VBP6 diode
-xmno3 no3m ng VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=6 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmno3c p6 IREF no3m VSS sky130_fd_pr__nfet_01v8 w=6 l=1.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmno3 no3m ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmno3c p6 IREF no3m VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * M1R's sink, 37.5 uA
 * Its gate is not filtered, because a slow sink lets V1R overshoot at power-up and VGFR then
 * comes back at the slew that If allows. Its noise reaches the CSA only through filtered lines.
-xmno4 no4m ng VSS VSS sky130_fd_pr__nfet_01v8 w=22.5 l=6 ad=6.525 as=6.525 pd=45.58 ps=45.58
-xmno4c V1R IREF no4m VSS sky130_fd_pr__nfet_01v8 w=22.5 l=1.5 ad=6.525 as=6.525 pd=45.58 ps=45.58
+xmno4 no4m ng VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=12 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xmno4c V1R IREF no4m VSS sky130_fd_pr__nfet_01v8 w=45 l=3 ad=13.05 as=13.05 pd=90.58 ps=90.58
 
 * PMOS master, the same self-biased cascode
 xmpr pm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -84,14 +84,14 @@ xmnif VGFR nif VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 p
 * the mirror are large.
 xmgfa dgf vgff tgf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmgfb VGF VGF tgf VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmgfc dgf dgf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmgfd VGF dgf VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmgfc dgf dgf VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmgfd VGF dgf VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * VGP buffer, the same, driving the pole-zero stack's gates
 xmgpa dgp vgff tgp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmgpb VGP VGP tgp VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmgpc dgp dgp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmgpc dgp dgp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * gate-line filters near 5 kHz
 * Poly would need millimetres for megohms, so the resistors are long triode MOS stacks. Each
@@ -147,9 +147,14 @@ xcfg vgff VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * is low and the PMOS units are barely on.
 xrf1_1 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf1_2 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf1_3 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf1_3 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf1_4 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf1_5 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf1_6 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf1a V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1b V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1c V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1d V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * cascode gate lines
 * Nodes A and B are capacitive in the shaping band, so noise on a cascode gate reaches CORE.
