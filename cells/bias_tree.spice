@@ -39,9 +39,9 @@ xmpo2c n3 pc po2m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=
 * shaper bias
 xmpo3 po3m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpo3c IBSH pc po3m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* If reference, 1.25 uA, for If near 12 nA
-xmpo4 po4m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpo4c nif pc po4m VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* If reference, 1.5 uA, for If near 14 nA
+xmpo4 po4m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmpo4c nif pc po4m VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 * tails of the two buffers, 2 uA each
 xmpo5 po5m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
 xmpo5c tgf pc po5m VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
@@ -95,24 +95,33 @@ xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58
 
 * gate-line filters near 5 kHz
 * Poly would need millimetres for megohms, so the resistors are long triode MOS stacks. Each
-* stack's type keeps it conducting at every corner: NMOS for the low node p6, lvt PMOS with its
-* well on its own line for n4, ns, V1R, n3 and p5. VGFR runs from 0.2 V at slow_cold to 1.3 V
-* at fast_hot, so each of its NMOS units has an lvt PMOS beside it.
+* stack's type keeps it conducting at every corner: lvt PMOS with its well on its own line for
+* n4, ns, n3 and p5. VGFR runs from 0.2 V at slow_cold to 1.3 V at fast_hot, and p6 from 0.9 to
+* 1.5 V, so each of their NMOS units has an lvt PMOS beside it.
 * The NMOS units are 0.5 um wide because nfet_01v8 at 0.42 by 20 um fails the ss operating point.
-xrf6_1 p6 VDD rf6_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_2 rf6_1 VDD rf6_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_3 rf6_2 VDD rf6_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_4 rf6_3 VDD rf6_4 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_5 rf6_4 VDD rf6_5 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_6 rf6_5 VDD rf6_6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_7 rf6_6 VDD rf6_7 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_8 rf6_7 VDD VBP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6_1 p6 VSS rf6_1 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6n_1 p6 VDD rf6_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6_2 rf6_1 VSS rf6_2 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6n_2 rf6_1 VDD rf6_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6_3 rf6_2 VSS rf6_3 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6n_3 rf6_2 VDD rf6_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6_4 rf6_3 VSS VBP6 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6n_4 rf6_3 VDD VBP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf6 VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * M4's gate needs a capacitor to VSS well above its own gate-source capacitance, or the gate
-* follows the source and the degeneration is lost in the noise.
-xrf4_1 n4 VSS rf4_1 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf4_2 rf4_1 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* follows the source and the degeneration is lost in the noise. The filter's own noise in the
+* shaping band falls as 1/(tau C), so C is large and three units in parallel keep tau short.
+xrf4_1 n4 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf4_2 n4 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf4_3 n4 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf4 VBN4 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* MOS capacitors, four times denser than MIM, for the rest of about 30 pF
+xcf4m1 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf4m2 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf4m3 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf4m4 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf4m5 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcf4m6 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * sink line for the follower
 xrfs_1 ns VSS rfs_1 ns sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
