@@ -71,9 +71,4 @@ xmf0 VGFR VGFR V1R V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.121
 xmsf VDD CORE FOL VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 xmsfs FOL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* wire loads, estimated, dropped once the core is drawn
-cwa a VSS 20f
-cwcore CORE VSS 10f
-cwin IN VSS 15f
-cwfol FOL VSS 10f
 .ends csa_core
