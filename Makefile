@@ -7,12 +7,13 @@ RANGE ?= fast
 Q ?= 20f
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH_ARGS := --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --range $(RANGE)
 
-.PHONY: all tran noise test pytest signoff pex model rate linearity datasheet clean
+.PHONY: all tran noise test pytest signoff layout layout-png pex model rate linearity datasheet clean
 
 all: test
 
@@ -36,6 +37,13 @@ signoff: $(VENV)/ready
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# the drawn core; the GDS is built, never committed
+layout:
+	$(PYTHON_EXE) layout/csa_core.py build/layout/csa_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png 800
 
 # parts not built yet, listed in signoff/pending
 pex model rate linearity datasheet:

@@ -11,13 +11,14 @@ import klayout.db as db
 DEVICES = {
     "m1": dict(model="pfet_lvt", w=160, l=0.5, nf=16),
     "m1r": dict(model="pfet_lvt", w=20, l=0.5, nf=2),
-    "m4": dict(model="nfet", w=110.9, l=9.01, nf=12, rows=3),
-    "m3": dict(model="nfet_lvt", w=10, l=0.5, nf=2),
-    "m5": dict(model="pfet_lvt", w=40, l=0.5, nf=8),
-    "m6": dict(model="pfet", w=78.16, l=1, nf=8),
-    "msf": dict(model="nfet_lvt", w=10, l=0.5, nf=2),
-    "msfs": dict(model="nfet", w=6, l=2, nf=1),
+    "m4": dict(model="nfet", w=240, l=1.5, nf=32, rows=2),
+    "m3": dict(model="nfet_lvt", w=40, l=0.5, nf=8),
+    "m5": dict(model="pfet_lvt", w=80, l=0.5, nf=8),
+    "m6": dict(model="pfet", w=250, l=1, nf=25),
+    "msf": dict(model="nfet_lvt", w=20, l=0.5, nf=4),
+    "msfs": dict(model="nfet", w=12, l=2, nf=1),
 }
+R4 = dict(w=2.85, l=38, count=4)  # res_high_po units in parallel, s4 to VSS
 UNIT_W, UNIT_L = 0.42, 5.0  # Mf, Mf0 and Mpz units
 STACK = 12  # units in series
 MPZ_UNITS = 40  # parallel units at each Mpz position, half on each side of Mf
@@ -29,6 +30,7 @@ LAYERS = {
     "npc": (95, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
     "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+    "rpm": (86, 20), "polyres": (66, 13),
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 METALS = ["li", "met1", "met2", "met3", "met4"]
@@ -163,6 +165,32 @@ def row(c, nets, x0, y0, model, fw, l, gates, columns, up, down):
     return x0 + length + 0.15, bottom, top
 
 
+def resistors(c, nets, x0, y0, count, w, l, left, right):
+    """res_high_po units side by side, bodies along x, from left to right. Returns (right end, top)."""
+    head = 2.16
+    pitch = w + 0.6
+    length = l + 2 * head
+    for i in range(count):
+        y = y0 + i * pitch
+        c.rect("poly", x0, y, x0 + length, y + w)
+        c.rect("polyres", x0 + head - 0.08, y, x0 + head + l + 0.08, y + w)
+        for hx in (x0, x0 + head + l):
+            c.cuts("licon", hx + 0.08, y + 0.08, hx + head - 0.08, y + w - 0.08, 0.19, 0.71)
+            c.rect("li", hx, y, hx + head, y + w)
+            c.cuts("mcon", hx + 0.1, y + 0.1, hx + head - 0.1, y + w - 0.1, 0.17, 0.36)
+            c.rect("met1", hx + 0.05, y + 0.05, hx + head - 0.05, y + w - 0.05)
+    top = y0 + (count - 1) * pitch + w
+    c.rect("rpm", x0 - 0.2, y0 - 0.2, x0 + length + 0.2, top + 0.2)
+    c.rect("npc", x0 - 0.095, y0 - 0.095, x0 + length + 0.095, top + 0.095)
+    c.rect("psdm", x0 - 0.11, y0 - 0.11, x0 + length + 0.11, top + 0.11)
+    for hx, net, k in ((x0 + head / 2, left, 0), (x0 + length - head / 2, right, count - 1)):
+        c.rect("met1", hx - 0.3, y0 + 0.05, hx + 0.3, top - 0.05)
+        yb = y0 + k * pitch + w / 2
+        c.rect("via1", hx - 0.075, yb - 0.075, hx + 0.075, yb + 0.075)
+        nets.add(net, "met2", yb, [hx])
+    return x0 + length + 0.15, top
+
+
 def fingers(name):
     size = DEVICES[name]
     rows = size.get("rows", 1)
@@ -209,10 +237,15 @@ def group(c, nets, x, y, rows, body, kind, outer, exit_side="left"):
     right = x
     x0 = x + (1.5 if outer else 0) + TAP + margin + 0.2
     stripes = []
-    for model, fw, l, gates, columns, up, down in rows:
+    for entry in rows:
         if cursor > inner_y:
             stripes.append(cursor + margin)
             cursor += 2 * margin + TAP
+        if entry[0] == "res":
+            end, top = resistors(c, nets, x0, cursor + 0.8, *entry[1:])
+            right, cursor = max(right, end), top + 0.3
+            continue
+        model, fw, l, gates, columns, up, down = entry
         y0 = cursor + (0.75 + (len(down) - 1) * TRACK + BAR if down else 0.3)
         end, _, top = row(c, nets, x0, y0, model, fw, l, gates, columns, up, down)
         right = max(right, end)
@@ -406,7 +439,7 @@ def device_rows(name, columns, gate, up, down):
     return [(model, fw, l, [gate] * nf, columns(nf), up, down) for _ in range(rows)]
 
 
-TRUNKS = ["VSS", "VDD", "a", "b", "CORE", "CFB", "X", "FOL", "V1R", "VGFR", "VGF", "VGP",
+TRUNKS = ["VSS", "VDD", "a", "b", "s4", "CORE", "CFB", "X", "FOL", "V1R", "VGFR", "VGF", "VGP",
           "VBN4", "VBN3", "VBP5", "VBP6", "VBNS"]
 
 
@@ -445,7 +478,7 @@ def stub(c, nets, net, x, y, to_y, vertical):
 
 
 PORTS = "IN CORE CFB FOL X V1R VGFR VGF VGP VBN4 VBN3 VBP5 VBP6 VBNS VDD VSS".split()
-TRUNKS = ["VSS", "VDD", "a", "b", "CORE", "CFB", "X", "FOL", "V1R", "VGFR", "VGF", "VGP",
+TRUNKS = ["VSS", "VDD", "a", "b", "s4", "CORE", "CFB", "X", "FOL", "V1R", "VGFR", "VGF", "VGP",
           "VBN4", "VBN3", "VBP5", "VBP6", "VBNS"]
 
 
@@ -497,7 +530,8 @@ def main():
     trunk_x = {net: channel + i * TRUNK for i, net in enumerate(TRUNKS)}
     x = channel + len(TRUNKS) * TRUNK + 1.0
     y = m1_box[3] + 1.0
-    sink = device_rows("m4", lambda nf: alternate(nf, "VSS", "a"), "VBN4", ["a", "VBN4"], ["VSS"])
+    sink = [("res", R4["count"], R4["w"], R4["l"], "s4", "VSS")]
+    sink += device_rows("m4", lambda nf: alternate(nf, "s4", "a"), "VBN4", ["a", "VBN4"], ["s4"])
     box = group(c, nets, x, y, sink, "VSS", "p", False)
     cascode = device_rows("m3", lambda nf: alternate(nf, "a", "CORE"), "VBN3", ["CORE", "VBN3"], ["a"])
     follower = device_rows("msf", lambda nf: alternate(nf, "FOL", "VDD"), "CORE", ["VDD", "CORE"], ["FOL"])
