@@ -33,7 +33,7 @@ pytest: $(VENV)/ready
 	$(PY) -m pytest -q tests
 
 # every configuration in signoff/ is run whole; only SIGNOFF PASS is signed off
-signoff: $(VENV)/ready
+signoff: $(VENV)/ready layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff

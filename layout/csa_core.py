@@ -173,7 +173,7 @@ def resistors(c, nets, x0, y0, count, w, l, left, right):
     for i in range(count):
         y = y0 + i * pitch
         c.rect("poly", x0, y, x0 + length, y + w)
-        c.rect("polyres", x0 + head - 0.08, y, x0 + head + l + 0.08, y + w)
+        c.rect("polyres", x0 + head, y, x0 + head + l, y + w)
         for hx in (x0, x0 + head + l):
             c.cuts("licon", hx + 0.08, y + 0.08, hx + head - 0.08, y + w - 0.08, 0.19, 0.71)
             c.rect("li", hx, y, hx + head, y + w)
@@ -416,11 +416,14 @@ def array(c, nets, x, y):
 
 
 def capacitor(c, x, y):
-    """Cf: the top plate (IN) on met4 through via3, the bottom plate (CFB) on met3 with a tab below."""
+    """Cf: the top plate (IN) on met4 through via3, the bottom plate (CFB) on met3 with a tab below.
+    Magic counts met4 over met3 as wiring on top of the MIM model, although the top plate shields it,
+    so met4 covers only a strip of via3 at the IN edge."""
     c.rect("capm", x, y, x + CF_SIDE, y + CF_SIDE)
     c.rect("met3", x - 0.14, y - 1.6, x + CF_SIDE + 0.14, y + CF_SIDE + 0.14)
-    c.cuts("via3", x + 0.14, y + 0.14, x + CF_SIDE - 0.14, y + CF_SIDE - 0.14, 0.2, 0.6)
-    c.rect("met4", x, y, x + CF_SIDE, y + CF_SIDE)
+    edge = x + CF_SIDE - 0.14
+    c.cuts("via3", edge - 0.6, y + 0.14, edge, y + CF_SIDE - 0.14, 0.2, 0.4)
+    c.rect("met4", edge - 0.665, y + 0.075, edge + 0.065, y + CF_SIDE - 0.075)
     return (x + CF_SIDE / 2, y - 1.1), (x + CF_SIDE, y + CF_SIDE / 2)
 
 
