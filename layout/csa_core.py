@@ -109,9 +109,11 @@ class Nets:
 
 # Devices
 
-def row(c, nets, x0, y0, model, fw, l, gates, columns, up, down):
+def row(c, nets, x0, y0, model, fw, l, gates, columns, up, down, ceiling=0):
     """One row of fingers on one diffusion. gates holds the net of each finger, columns the net of each
-    source/drain column. up and down list the nets whose met2 bars run above and below the row."""
+    source/drain column. up and down list the nets whose met2 bars run above and below the row (None
+    leaves a track free), the bars above starting over the tallest row of the band (ceiling)."""
+    ceiling = max(ceiling, fw)
     pfet = model.startswith("pfet")
     nf = len(gates)
     pitch = l + SD
@@ -123,7 +125,7 @@ def row(c, nets, x0, y0, model, fw, l, gates, columns, up, down):
 
     def bar_y(net):
         if net in up:
-            return y0 + fw + 0.9 + up.index(net) * TRACK + BAR / 2
+            return y0 + ceiling + 0.9 + up.index(net) * TRACK + BAR / 2
         return y0 - 0.75 - down.index(net) * TRACK - BAR / 2
 
     reach = {}
@@ -160,7 +162,7 @@ def row(c, nets, x0, y0, model, fw, l, gates, columns, up, down):
 
     for net, xs in reach.items():
         nets.add(net, "met2", bar_y(net), xs)
-    top = y0 + fw + 0.9 + (len(up) - 1) * TRACK + BAR if up else y0 + fw + 0.6
+    top = y0 + ceiling + 0.9 + (len(up) - 1) * TRACK + BAR if up else y0 + ceiling + 0.6
     bottom = y0 - 0.75 - (len(down) - 1) * TRACK - BAR if down else y0 - 0.2
     return x0 + length + 0.15, bottom, top
 
@@ -245,10 +247,20 @@ def group(c, nets, x, y, rows, body, kind, outer, exit_side="left"):
             end, top = resistors(c, nets, x0, cursor + 0.8, *entry[1:])
             right, cursor = max(right, end), top + 0.3
             continue
-        model, fw, l, gates, columns, up, down = entry
-        y0 = cursor + (0.75 + (len(down) - 1) * TRACK + BAR if down else 0.3)
-        end, _, top = row(c, nets, x0, y0, model, fw, l, gates, columns, up, down)
-        right = max(right, end)
+        # a band: rows side by side, those further right on the lower tracks, so that their bars
+        # pass under the rows nearer the channel
+        members = entry[1] if entry[0] == "band" else [entry]
+        ups, downs = [member[5] for member in members], [member[6] for member in members]
+        below = sum(map(len, downs))
+        y0 = cursor + (0.75 + (below - 1) * TRACK + BAR if below else 0.3)
+        ceiling = max(member[1] for member in members)
+        left, top = x0, cursor
+        for i, (model, fw, l, gates, columns, up, down) in enumerate(members):
+            up = [None] * sum(map(len, ups[i + 1:])) + up
+            down = [None] * sum(map(len, downs[i + 1:])) + down
+            end, _, row_top = row(c, nets, left, y0, model, fw, l, gates, columns, up, down, ceiling)
+            left, top = end + 1.5, max(top, row_top)
+        right = max(right, left - 1.5)
         cursor = top
     box = (x0 - 0.2 - margin, inner_y - margin, right + margin, cursor + margin)
     X1, Y1, X2, Y2 = ring(c, nets, box, kind, body, exit_side)
@@ -485,6 +497,39 @@ TRUNKS = ["VSS", "VDD", "a", "b", "s4", "CORE", "CFB", "X", "FOL", "V1R", "VGFR"
           "VBN4", "VBN3", "VBP5", "VBP6", "VBNS"]
 
 
+def right_stack(c, nets, x, y):
+    """The sink with its degeneration, the cascode and the follower, and the output branch."""
+    sink = [("res", R4["count"], R4["w"], R4["l"], "s4", "VSS")]
+    sink += device_rows("m4", lambda nf: alternate(nf, "s4", "a"), "VBN4", ["a", "VBN4"], ["s4"])
+    box = group(c, nets, x, y, sink, "VSS", "p", False)
+    cascode = device_rows("m3", lambda nf: alternate(nf, "a", "CORE"), "VBN3", ["CORE", "VBN3"], ["a"])
+    follower = device_rows("msf", lambda nf: alternate(nf, "FOL", "VDD"), "CORE", ["VDD", "CORE"], ["FOL"])
+    follower += device_rows("msfs", lambda nf: alternate(nf, "FOL", "VSS"), "VBNS", ["VBNS"], ["FOL", "VSS"])
+    box = group(c, nets, x, box[3] + 1.0, [("band", cascode + follower)], "VSS", "p", False)
+    source = device_rows("m5", lambda nf: alternate(nf, "b", "CORE"), "VBP5", ["CORE", "VBP5"], ["b"])
+    source += device_rows("m6", lambda nf: alternate(nf, "VDD", "b"), "VBP6", ["b", "VBP6"], ["VDD"])
+    return group(c, nets, x, box[3] + 1.0, [("band", source)], "VDD", "n", True)
+
+
+def bar_boxes(bars, trunk_x):
+    return [(net, min(xs + [trunk_x[net]]) - 0.19, y - BAR / 2, max(xs + [trunk_x[net]]) + 0.19, y + BAR / 2)
+            for net, layer, y, xs in bars if layer == "met2" and net in trunk_x]
+
+
+def lowest(nets, trunk_x, build, low, high):
+    """The lowest height from low up to high at which build's met2 bars clear those already placed."""
+    placed = bar_boxes(nets.bars, trunk_x)
+    probe = Nets()
+    build(Canvas("scratch"), probe, 0)
+    for step in range(int((high - low) / 0.1) + 1):
+        y = snap(low + step * 0.1)
+        moved = bar_boxes([(net, layer, by + y, xs) for net, layer, by, xs in probe.bars], trunk_x)
+        if not any(a[0] != b[0] and a[1] < b[3] + 0.14 and b[1] < a[3] + 0.14 and a[2] < b[4] + 0.14 and b[2] < a[4] + 0.14
+                   for a in moved for b in placed):
+            return y
+    return high
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/csa_core.gds")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -532,17 +577,8 @@ def main():
     channel = snap(max(grid["box"][2], m1_box[2]) + 1.5)
     trunk_x = {net: channel + i * TRUNK for i, net in enumerate(TRUNKS)}
     x = channel + len(TRUNKS) * TRUNK + 1.0
-    y = m1_box[3] + 1.0
-    sink = [("res", R4["count"], R4["w"], R4["l"], "s4", "VSS")]
-    sink += device_rows("m4", lambda nf: alternate(nf, "s4", "a"), "VBN4", ["a", "VBN4"], ["s4"])
-    box = group(c, nets, x, y, sink, "VSS", "p", False)
-    cascode = device_rows("m3", lambda nf: alternate(nf, "a", "CORE"), "VBN3", ["CORE", "VBN3"], ["a"])
-    follower = device_rows("msf", lambda nf: alternate(nf, "FOL", "VDD"), "CORE", ["VDD", "CORE"], ["FOL"])
-    follower += device_rows("msfs", lambda nf: alternate(nf, "FOL", "VSS"), "VBNS", ["VBNS"], ["FOL", "VSS"])
-    box = group(c, nets, x, box[3] + 1.0, cascode + follower, "VSS", "p", False)
-    source = device_rows("m6", lambda nf: alternate(nf, "VDD", "b"), "VBP6", ["b", "VBP6"], ["VDD"])
-    source += device_rows("m5", lambda nf: alternate(nf, "b", "CORE"), "VBP5", ["CORE", "VBP5"], ["b"])
-    group(c, nets, x, box[3] + 1.0, source, "VDD", "n", True)
+    y = lowest(nets, trunk_x, lambda c, nets, y: right_stack(c, nets, x, y), m1_box[1], m1_box[3] + 1.0)
+    right_stack(c, nets, x, y)
 
     route(c, nets, trunk_x, PORTS)
     c.layout.write(str(out))
