@@ -34,8 +34,8 @@ LAYERS = {
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 METALS = ["li", "met1", "met2", "met3", "met4"]
-# cut size and pitch, and each metal's least width and area around it
-CUT = {"mcon": (0.17, 0.36), "via1": (0.15, 0.32), "via2": (0.20, 0.40), "via3": (0.20, 0.40)}
+# cut sizes, and each metal's least width and area around a cut
+CUT = {"mcon": 0.17, "via1": 0.15, "via2": 0.20, "via3": 0.20}
 PAD = {"li": (0.17, 0.0561), "met1": (0.26, 0.083), "met2": (0.28, 0.0676), "met3": (0.33, 0.24), "met4": (0.33, 0.24)}
 ABOVE = {"li": "mcon", "met1": "via1", "met2": "via2", "met3": "via3"}
 
@@ -93,7 +93,7 @@ class Canvas:
         for metal in levels:
             self.pad(metal, x, y, vertical)
         for metal in levels[:-1]:
-            size = CUT[ABOVE[metal]][0]
+            size = CUT[ABOVE[metal]]
             self.rect(ABOVE[metal], x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
@@ -310,7 +310,7 @@ def array(c, nets, x, y):
         c.rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
         c.rect("lvtn", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
 
-    def gate_contacts(xc, ks, net_line):
+    def gate_contacts(xc, ks):
         """Poly contacts at xc for the listed positions, joined by li and met1 lines."""
         for k in ks:
             c.cuts("licon", xc - 0.085, gate_bottom[k - 1] + 0.08, xc + 0.085, gate_bottom[k - 1] + UNIT_L - 0.08)
@@ -321,12 +321,12 @@ def array(c, nets, x, y):
         c.rect("met1", xc - 0.13, y1 - 0.03, xc + 0.13, y2 + 0.03)
         return y1, y2
 
-    def strap(k, x1, x2, net):
+    def strap(k, x1, x2):
         c.rect("li", x1 + 0.045, node_y[k] - 0.085, x2 - 0.045, node_y[k] + 0.085)
         c.cuts("mcon", x1 + 0.045, node_y[k] - 0.085, x2 - 0.045, node_y[k] + 0.085, 0.17, 0.36)
         c.rect("met1", x1 + 0.02, node_y[k] - 0.145, x2 - 0.02, node_y[k] + 0.145)
 
-    stubs = []  # (net, x, y_from, above)
+    stubs = []  # (net, x, y, upwards, on a vertical line)
 
     # half A: gate contacts on the left
     xa = x + 1.5 + TAP + margin + 0.5
@@ -339,9 +339,9 @@ def array(c, nets, x, y):
     implants(xa, bottom, cols_a[-1] + UNIT_W, bottom + height)
     for k in range(STACK + 1):
         c.rect("li", xa + 0.045, node_y[k] - 0.085, cols_a[-1] + UNIT_W - 0.045, node_y[k] + 0.085)
-    g1, g2 = gate_contacts(gc_a, list(range(1, STACK + 1)), "VGP")
-    strap(0, xa, cols_a[-1] + UNIT_W, "CORE")
-    strap(STACK, xa, cols_a[-1] + UNIT_W, "X")
+    _, g2 = gate_contacts(gc_a, list(range(1, STACK + 1)))
+    strap(0, xa, cols_a[-1] + UNIT_W)
+    strap(STACK, xa, cols_a[-1] + UNIT_W)
     box_a = (gc_a - 0.185 - margin, bottom - margin, cols_a[-1] + UNIT_W + margin, bottom + height + margin)
     ring_a = ring(c, nets, box_a, "n", "CORE", exit_side=None)
     c.rect("met1", cols_a[-1] + 0.08, node_y[0], cols_a[-1] + 0.34, box_a[3] + 0.1)
@@ -360,7 +360,7 @@ def array(c, nets, x, y):
     gc_f = xf + UNIT_W + 0.32
     for k in range(STACK):
         c.rect("poly", xf - 0.13, gate_bottom[k], gc_f + 0.165, gate_bottom[k] + UNIT_L)
-    f1, f2 = gate_contacts(gc_f, list(range(1, STACK + 1)), "VGF")
+    _, f2 = gate_contacts(gc_f, list(range(1, STACK + 1)))
     box_f = (xf - 0.2 - margin, bottom - margin, gc_f + 0.185 + margin, bottom + height + margin)
     c.rect("met1", xf + 0.08, node_y[0] - 0.145, xf + 0.34, box_f[3] + 0.1)
     c.rect("met1", xf + 0.08, node_y[STACK] - 0.3, xf + 0.34, node_y[STACK] + 0.145)
@@ -380,7 +380,7 @@ def array(c, nets, x, y):
     implants(xr, r1 - SD / 2, xr + UNIT_W, r2 + SD / 2)
     gc_r = xr + UNIT_W + 0.32
     c.rect("poly", xr - 0.13, gate_bottom[k - 1], gc_r + 0.165, gate_bottom[k - 1] + UNIT_L)
-    gate_contacts(gc_r, [k], "VGFR")
+    gate_contacts(gc_r, [k])
     c.rect("li", xr + 0.045, r2 - 0.085, xr + UNIT_W - 0.045, r2 + 0.085)
     c.rect("li", xr + 0.045, r1 - 0.085, gc_r + 0.085, r1 + 0.085)
     c.rect("li", gc_r - 0.085, r1 - 0.085, gc_r + 0.085, gate_bottom[k - 1] + 0.5)
@@ -402,9 +402,9 @@ def array(c, nets, x, y):
     implants(xb, bottom, cols_b[-1] + UNIT_W, bottom + height)
     for k in range(STACK + 1):
         c.rect("li", xb + 0.045, node_y[k] - 0.085, cols_b[-1] + UNIT_W - 0.045, node_y[k] + 0.085)
-    gate_contacts(gc_b, list(range(1, STACK + 1)), "VGP")
-    strap(0, xb, cols_b[-1] + UNIT_W, "CORE")
-    strap(STACK, xb, cols_b[-1] + UNIT_W, "X")
+    gate_contacts(gc_b, list(range(1, STACK + 1)))
+    strap(0, xb, cols_b[-1] + UNIT_W)
+    strap(STACK, xb, cols_b[-1] + UNIT_W)
     box_b = (xb - margin, bottom - margin, gc_b + 0.185 + margin, bottom + height + margin)
     c.rect("met1", xb + 0.08, node_y[0], xb + 0.34, box_b[3] + 0.1)
     ring_b = ring(c, nets, box_b, "n", "CORE", exit_side=None)
