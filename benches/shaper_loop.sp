@@ -1,18 +1,20 @@
-SLOTA shaper amplifier loop gain in its network, Tian's probe between OUT and FB
+SLOTA shaper amplifier loop gain in its network, Tian's probe between AMP and FB
 .include ../cells/slota.spice
 .include supply.spice
 .param cdet=1p range_slow=0 vprobe_ac=1 iprobe_ac=0
 
-* channel wired as in the top level, with the amplifier output split from the feedback side FB
+* channel wired as in the top level, with the amplifier's own output AMP split from the feedback
+* side FB, inside the loop, and the output pole and its load behind AMP
 xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rf ibsh vdd 0 bias_tree
 xcsa in core core fol x v1r vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
 xdiff fol x sum rs rsb vdd 0 cr_diff
-xamp sum v1rf out rs rsb ibsh vdd 0 shaper_amp
+xamp sum v1rf amp out rs rsb ibsh vdd 0 shaper_amp
 xfb sum fb rs rsb vdd 0 shaper_fb
 xrange range rs rsb vdd 0 range_buf
 cwfol fol 0 20f
 cwx x 0 20f
 cwsum sum 0 15f
+cwamp amp 0 20f
 cwout out 0 20f
 
 * detector, RANGE and load
@@ -24,8 +26,8 @@ rrange rangedrive range 1k
 cout out 0 2p
 
 * probe
-vprobe out fb dc 0 ac {vprobe_ac}
-iprobe 0 out dc 0 ac {iprobe_ac}
+vprobe amp fb dc 0 ac {vprobe_ac}
+iprobe 0 amp dc 0 ac {iprobe_ac}
 
 * Tian: voltage injection, then current injection, combined as the return ratio
 .control
@@ -33,13 +35,13 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 20 10 10g
-let vinj_v = -v(out)
+let vinj_v = -v(amp)
 let vinj_i = i(vprobe)
 alterparam vprobe_ac=0
 alterparam iprobe_ac=1
 reset
 ac dec 20 10 10g
-let iinj_v = -v(out)
+let iinj_v = -v(amp)
 let iinj_i = i(vprobe)
 let cross = ac1.vinj_v * iinj_i - ac1.vinj_i * iinj_v
 let loop = (2 * cross - ac1.vinj_v + iinj_i) / (1 - 2 * cross + ac1.vinj_v - iinj_i)

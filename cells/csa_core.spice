@@ -33,19 +33,19 @@ xmf10 f10 VGF f9 CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 
 xmf11 f11 VGF f10 CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmf12 IN VGF f11 CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pole-zero copy, N = 20 units a position, one instance a position
-xmpz1 p1 VGP CORE CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz2 p2 VGP p1 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz3 p3 VGP p2 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz4 p4 VGP p3 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz5 p5 VGP p4 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz6 p6 VGP p5 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz7 p7 VGP p6 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz8 p8 VGP p7 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz9 p9 VGP p8 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz10 p10 VGP p9 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz11 p11 VGP p10 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
-xmpz12 X VGP p11 CORE sky130_fd_pr__pfet_01v8_lvt w=8.42 l=5 nf=20 ad=1.279 as=1.279 pd=14.91 ps=14.91
+* pole-zero copy, N = 40 units a position, one instance a position
+xmpz1 p1 VGP CORE CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz2 p2 VGP p1 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz3 p3 VGP p2 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz4 p4 VGP p3 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz5 p5 VGP p4 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz6 p6 VGP p5 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz7 p7 VGP p6 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz8 p8 VGP p7 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz9 p9 VGP p8 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz10 p10 VGP p9 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz11 p11 VGP p10 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
+xmpz12 X VGP p11 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.497 as=2.497 pd=29.11 ps=29.11
 
 * replicas
 * M1R is M1/8 at I1/8, so V1R sits where IN idles.
@@ -53,9 +53,9 @@ xm1r V1R V1R VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=4.35 as=4.35
 * one reset unit at If, diode connected; the bias tree sinks If and buffers VGFR
 xmf0 VGFR VGFR V1R V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* follower to the differentiator, outside the loop, lvt for headroom at slow_cold, 30 uA
+* follower to the differentiator, outside the loop, lvt for headroom at slow_cold, 60 uA for Cd near 9.4 pF
 xmsf VDD CORE FOL VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.175 as=2.175 pd=15.87 ps=15.87
-xmsfs FOL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmsfs FOL VBNS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * wire loads, estimated, dropped once the core is drawn
 cwa a VSS 20f

@@ -10,8 +10,8 @@
 xbias IREF vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rf ibsh VDD VSS bias_tree
 xcsa IN core core fol x v1r vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns VDD VSS csa_core
 xdiff fol x sum rs rsb VDD VSS cr_diff
-xamp sum v1rf OUT rs rsb ibsh VDD VSS shaper_amp
-xfb sum OUT rs rsb VDD VSS shaper_fb
+xamp sum v1rf amp OUT rs rsb ibsh VDD VSS shaper_amp
+xfb sum amp rs rsb VDD VSS shaper_fb
 xrange RANGE rs rsb VDD VSS range_buf
 
 * wire loads between the blocks, estimated, one a net
@@ -20,6 +20,7 @@ cwcore core VSS 15f
 cwfol fol VSS 20f
 cwx x VSS 20f
 cwsum sum VSS 15f
+cwamp amp VSS 20f
 cwout OUT VSS 20f
 cwv1r v1r VSS 15f
 cwv1rf v1rf VSS 15f
