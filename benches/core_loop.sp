@@ -3,8 +3,8 @@ SLOTA drawn core loop gain, Tian's probe between CORE and the feedback network
 .param cdet=1p range_slow=0 vprobe_ac=1 iprobe_ac=0
 
 * the core with its own bias tree, loaded by the follower's real next stage
-xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rf ibsh vdd 0 bias_tree
-xcsa in core cfb fol x v1r vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
+xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh vdd 0 bias_tree
+xcsa in core cfb fol x v1r v1rs vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
 xdiff fol x sum rs rsb vdd 0 cr_diff
 xamp sum v1rf out rs rsb ibsh vdd 0 shaper_amp
 xfb sum out rs rsb vdd 0 shaper_fb

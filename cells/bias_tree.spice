@@ -1,28 +1,28 @@
 * SLOTA bias tree: one reference, wide-swing cascoded mirrors, filtered gate lines, reset replica buffers
-.subckt bias_tree IREF VBN4 VBN3 VBP5 VBP6 VBNS VGFR VGF VGP V1R V1RF IBSH VDD VSS
+.subckt bias_tree IREF VBN4 VBN3 VBP5 VBP6 VBNS VGFR VGF VGP V1R V1RS V1RF IBSH VDD VSS
 
 * reference, 10 uA pushed into IREF
 * Rb, about 20 kOhm, holds each cascode gate 0.2 V beyond its mirror gate, so an NMOS output
 * needs about 0.4 V and a PMOS output about 0.45 V. Mirror devices are long for low flicker.
-xmnr nm ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmnrc ng IREF nm VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmnr nm ng VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmnrc ng IREF nm VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrnb IREF ng VSS sky130_fd_pr__res_high_po w=0.35 l=17
 
 * NMOS outputs, 10 uA each unless noted, one per branch and per channel
 * PMOS master
-xmno1 no1m ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmno1c pc IREF no1m VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmno1 no1m ng VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmno1c pc IREF no1m VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * VBP5 diode
-xmno2 no2m ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmno2c p5 IREF no2m VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmno2 no2m ng VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmno2c p5 IREF no2m VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * VBP6 diode
-xmno3 no3m ng VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmno3c p6 IREF no3m VSS sky130_fd_pr__nfet_01v8 w=12 l=3 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* M1R's sink, 37.5 uA
+xmno3 no3m ng VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmno3c p6 IREF no3m VSS sky130_fd_pr__nfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* M1R's replica stage, 43 uA: I1/8 and the 10 uA of M6R
 * Its gate is not filtered, because a slow sink lets V1R overshoot at power-up and VGFR then
 * comes back at the slew that If allows. Its noise reaches the CSA only through filtered lines.
-xmno4 no4m ng VSS VSS sky130_fd_pr__nfet_01v8 w=45 l=12 ad=13.05 as=13.05 pd=90.58 ps=90.58
-xmno4c V1R IREF no4m VSS sky130_fd_pr__nfet_01v8 w=45 l=3 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xmno4 no4m ng VSS VSS sky130_fd_pr__nfet_01v8 w=95 l=20 ad=27.55 as=27.55 pd=190.6 ps=190.6
+xmno4c V1RS IREF no4m VSS sky130_fd_pr__nfet_01v8 w=95 l=5 ad=27.55 as=27.55 pd=190.6 ps=190.6
 
 * PMOS master, the same self-biased cascode
 xmpr pm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -42,11 +42,11 @@ xmpo3c IBSH pc po3m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 p
 * If reference, 1.5 uA, for If near 14 nA
 xmpo4 po4m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
 xmpo4c nif pc po4m VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
-* tails of the two buffers, 2 uA each
-xmpo5 po5m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmpo5c tgf pc po5m VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmpo6 po6m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=4 ad=0.928 as=0.928 pd=6.98 ps=6.98
-xmpo6c tgp pc po6m VDD sky130_fd_pr__pfet_01v8_lvt w=3.2 l=0.5 ad=0.928 as=0.928 pd=6.98 ps=6.98
+* tails of the two buffers, 10 uA each, so VGP recovers quickly after CORE steps
+xmpo5 po5m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo5c tgf pc po5m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo6 po6m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpo6c tgp pc po6m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * follower sink line
 xmpo7 po7m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpo7c ns pc po7m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -99,15 +99,27 @@ xmgpd VGP dgp VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58
 * n4, ns, n3 and p5. VGFR runs from 0.2 V at slow_cold to 1.3 V at fast_hot, and p6 from 0.9 to
 * 1.5 V, so each of their NMOS units has an lvt PMOS beside it.
 * The NMOS units are 0.5 um wide because nfet_01v8 at 0.42 by 20 um fails the ss operating point.
-xrf6_1 p6 VSS rf6_1 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf6n_1 p6 VDD rf6_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_2 rf6_1 VSS rf6_2 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf6n_2 rf6_1 VDD rf6_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_3 rf6_2 VSS rf6_3 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf6n_3 rf6_2 VDD rf6_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf6_4 rf6_3 VSS VBP6 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf6n_4 rf6_3 VDD VBP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xcf6 VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+* M6 runs near weak inversion, where its gate line's noise counts most, so this line has two
+* strings and three times the capacitance.
+xrf6ap_1 p6 VSS rf6a_1 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6an_1 p6 VDD rf6a_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6ap_2 rf6a_1 VSS rf6a_2 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6an_2 rf6a_1 VDD rf6a_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6ap_3 rf6a_2 VSS rf6a_3 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6an_3 rf6a_2 VDD rf6a_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6ap_4 rf6a_3 VSS VBP6 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6an_4 rf6a_3 VDD VBP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6bp_1 p6 VSS rf6b_1 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6bn_1 p6 VDD rf6b_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6bp_2 rf6b_1 VSS rf6b_2 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6bn_2 rf6b_1 VDD rf6b_2 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6bp_3 rf6b_2 VSS rf6b_3 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6bn_3 rf6b_2 VDD rf6b_3 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrf6bp_4 rf6b_3 VSS VBP6 p6 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf6bn_4 rf6b_3 VDD VBP6 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xcf6a VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcf6b VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+xcf6c VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * M4's gate needs a capacitor to VSS well above its own gate-source capacitance, or the gate
 * follows the source and the degeneration is lost in the noise. The filter's own noise in the
 * shaping band falls as 1/(tau C), so C is large and three units in parallel keep tau short.

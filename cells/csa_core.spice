@@ -1,5 +1,5 @@
 * SLOTA charge-sensitive amplifier core
-.subckt csa_core IN CORE CFB FOL X V1R VGFR VGF VGP VBN4 VBN3 VBP5 VBP6 VBNS VDD VSS
+.subckt csa_core IN CORE CFB FOL X V1R AR VGFR VGF VGP VBN4 VBN3 VBP5 VBP6 VBNS VDD VSS
 
 * input device, from slota/sizing.py: capacitive matching to the detector asks for 290 um, and
 * 160 um keeps Vsg near 0.55 V at tt for the top of the window at fast_hot
@@ -60,8 +60,13 @@ xmpz11 p11 VGP p10 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 a
 xmpz12 X VGP p11 CORE sky130_fd_pr__pfet_01v8_lvt w=16.84 l=5 nf=40 ad=2.503 as=2.503 pd=29.15 ps=29.15
 
 * replicas
-* M1R is M1/8 at I1/8, so V1R sits where IN idles.
-xm1r V1R V1R VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+* M1R is M1/8 at I1/8 in a folded replica of the input stage: the bias tree sinks I1/8 plus
+* 10 uA at AR, M3R holds AR at node A's level as M3 holds node A, and M6R feeds V1R as M6 feeds
+* CORE. M1R then has M1's drain voltage, so V1R sits where IN idles. As a plain diode M1R put
+* V1R about 32 mV below IN (DIBL at 0.5 um), and Mpz then carried twice N times the leakage.
+xm1r AR V1R VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+xm3r V1R VBN3 AR VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+xm6r V1R VBP6 VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=10 ad=15.95 as=15.95 pd=113.2 ps=113.2
 * one reset unit at If, diode connected; the bias tree sinks If and buffers VGFR
 xmf0 VGFR VGFR V1R V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

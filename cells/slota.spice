@@ -7,8 +7,8 @@
 .include range_buf.spice
 
 .subckt slota IN OUT RANGE IREF VDD VSS
-xbias IREF vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rf ibsh VDD VSS bias_tree
-xcsa IN core core fol x v1r vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns VDD VSS csa_core
+xbias IREF vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh VDD VSS bias_tree
+xcsa IN core core fol x v1r v1rs vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns VDD VSS csa_core
 xdiff fol x sum rs rsb VDD VSS cr_diff
 xamp sum v1rf amp OUT rs rsb ibsh VDD VSS shaper_amp
 xfb sum amp rs rsb VDD VSS shaper_fb
