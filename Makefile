@@ -5,14 +5,25 @@ VDD ?= 1.8
 TEMP ?= 27
 RANGE ?= fast
 Q ?= 20f
+VIEW ?= schematic
 
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCH_ARGS := --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --range $(RANGE)
+BENCH_ARGS := --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --range $(RANGE) \
+	$(if $(filter extracted,$(VIEW)),--extracted)
 
-.PHONY: all tran noise test pytest signoff pex model rate linearity datasheet clean
+# crossings of the specification's ranges, outside CI
+CROSSING_CONFIG := benches/crossings.toml
+CROSSINGS := ff_lowvdd_hot ss_lowrc_cold ff_highrc_hot
+CROSSING_BENCHES := op pulse_fast pulse_slow linearity undershoot csa_loop shaper_loop \
+	noise_fast noise_slow range_switch startup
+CROSSING_FIGURES := '^op\.(a_v|vgf_v|core_v|margin_)' '^pulse_.*\.(tpeak|gain_mv_fc|undershoot)' \
+	'^linearity\.inl' '^undershoot\.undershoot' '_loop\.(pm|ugf)' '^noise_.*\.enc' \
+	'^range_switch\.(settle_us|excursion_mv|peak_error_pct)' '^startup\.settle_us'
+
+.PHONY: all tran noise test pytest signoff crossings pex model rate linearity datasheet clean
 
 all: test
 
@@ -36,6 +47,22 @@ signoff: $(VENV)/ready
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: pytest signoff
+
+# each bench once at each crossing, one signoff sim a run
+# signoff sim exits 1 on any row not met, so its status is not used. Missed rows go in the table,
+# and a run that prints no figures fails the target through slota.crossings.
+crossings: $(VENV)/ready
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	done; done; \
+	$(PY) -m slota.crossings build/crossings --config $(CROSSING_CONFIG) \
+	  $(addprefix --bench ,$(CROSSING_BENCHES)) $(addprefix --corner ,$(CROSSINGS)) \
+	  $(addprefix --figure ,$(CROSSING_FIGURES)) > build/crossings/table.md || status=1; \
+	cat build/crossings/table.md; exit $$status
 
 # parts not built yet, listed in signoff/pending
 pex model rate linearity datasheet:

@@ -27,8 +27,9 @@ rleakshot leakhigh leaklow 51.73meg tc1=3.3317e-3
 vleaksense leaklow 0 0
 fleak in 0 vleaksense 1
 
-* RANGE through 1 kOhm with 1 ns edges
-vrange rangedrive 0 pulse({range_slow*vdd} {range_slow*vdd} 0 1n 1n)
+* RANGE through 1 kOhm with 1 ns edges, flipped at range_flip when range_flips is 1
+.param range_flips=0 range_flip=0
+vrange rangedrive 0 pulse({range_slow*vdd} {(range_slow + range_flips*(1 - 2*range_slow))*vdd} {range_flip} 1n 1n)
 rrange rangedrive range 1k
 
 * next stage

@@ -3,13 +3,16 @@
 from __future__ import annotations
 
 import sys
+import tomllib
 from dataclasses import dataclass
 
 import numpy as np
 
 from slota.pulse import POLARITIES, measure
 from slota.waveform import (InputError, Parser, Report, finite_float, normalize_name,
-                            positive_float, read_table, read_values, run_cli)
+                            positive_float, read_table, read_text, read_values, run_cli)
+
+GAIN_UNIT = "mV/fC"
 
 
 @dataclass(frozen=True)
@@ -43,6 +46,24 @@ def settle_time(t, v, final: float, tolerance: float, ramp_end: float,
     return float(tw[i] + frac * (tw[i + 1] - tw[i]))
 
 
+def gain_band(path, row: str) -> tuple[float, float]:
+    """Lower and upper limit of a conversion-gain row of a sign-off limits file."""
+    try:
+        limits = tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as exc:
+        raise InputError(f"{path}: not TOML ({exc})") from None
+    found = [spec for spec in limits.get("spec", []) if spec.get("name") == row]
+    if len(found) != 1:
+        raise InputError(f"{path}: {len(found)} rows named {row!r}, need exactly one")
+    spec = found[0]
+    if spec.get("unit") != GAIN_UNIT:
+        raise InputError(f"{path}: row {row} is in {spec.get('unit')!r}, not {GAIN_UNIT}")
+    low, high = spec.get("min"), spec.get("max")
+    if not all(isinstance(value, (int, float)) for value in (low, high)) or not low < high:
+        raise InputError(f"{path}: row {row} needs a min below its max, has {low!r} and {high!r}")
+    return float(low), float(high)
+
+
 def _final_for(finals: dict[str, float], name: str, path: str) -> float:
     if name in finals:
         return finals[name]
@@ -62,8 +83,9 @@ def parser() -> Parser:
     p.add_argument("--tolerance", type=positive_float, required=True, help="settling band, V")
     p.add_argument("--pulse-start", type=finite_float, required=True, help="check pulse start, s")
     p.add_argument("--charge", type=positive_float, required=True, help="check pulse charge, C")
-    p.add_argument("--gain-min", type=finite_float, required=True, help="lowest good gain, mV/fC")
-    p.add_argument("--gain-max", type=finite_float, required=True, help="highest good gain, mV/fC")
+    p.add_argument("--limits", required=True, help="sign-off limits file holding the gain row")
+    p.add_argument("--gain-row", required=True,
+                   help="row of the limits file whose band the pulse gain must meet, mV/fC")
     p.add_argument("--window-end", type=finite_float, required=True,
                    help="end of the settling window, s; an unsettled run scores the whole window")
     p.add_argument("--out-column", default="out", help="column of the pulse (default out)")
@@ -73,8 +95,7 @@ def parser() -> Parser:
 
 
 def compute(args) -> Report:
-    if not args.gain_min < args.gain_max:
-        raise InputError(f"--gain-min {args.gain_min!r} must be below --gain-max {args.gain_max!r}")
+    gain_min, gain_max = gain_band(args.limits, args.gain_row)
     if not args.ramp_end < args.pulse_start <= args.window_end:
         raise InputError("need --ramp-end < --pulse-start <= --window-end, got "
                          f"{args.ramp_end!r}, {args.pulse_start!r}, {args.window_end!r}")
@@ -102,7 +123,7 @@ def compute(args) -> Report:
     unsettled = [r for r in results if r.time is None]
     worst = unsettled[0] if unsettled else max(results, key=lambda r: r.time)
     report = Report()
-    gain_ok = args.gain_min <= pulse.gain_mv_fc <= args.gain_max
+    gain_ok = gain_min <= pulse.gain_mv_fc <= gain_max
     if unsettled:
         report.figure("settle_us", window_us)
     elif not gain_ok:
@@ -120,9 +141,10 @@ def compute(args) -> Report:
         report.remark("every signal was within the tolerance from the ramp end on")
     if not gain_ok:
         report.remark(f"pulse gain {pulse.gain_mv_fc:.6g} mV/fC is out of band "
-                      f"[{args.gain_min:g}, {args.gain_max:g}]; settle_us is the whole window")
+                      f"[{gain_min:g}, {gain_max:g}] of row {args.gain_row}; settle_us is the "
+                      "whole window")
     else:
-        report.remark(f"pulse gain {pulse.gain_mv_fc:.6g} mV/fC is in band")
+        report.remark(f"pulse gain {pulse.gain_mv_fc:.6g} mV/fC is in band of row {args.gain_row}")
     return report
 
 

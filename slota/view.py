@@ -73,33 +73,38 @@ def _read(path: Path, what: str) -> str:
         raise InputError(f"{what} {path}: cannot read ({reason})") from None
 
 
-def core_view(cell: str = "csa_core") -> str:
-    """``"extracted"`` or ``"schematic"`` for ``cell`` in the sign-off netlist.
+def netlist_view(netlist: Path, cell: str = "csa_core", label: str = "netlist") -> str:
+    """``"extracted"`` or ``"schematic"`` for the one ``.subckt CELL`` in a netlist file.
 
-    Extracted only when SIGNOFF_NETLIST names a readable file holding one
-    ``.subckt CELL`` whose text differs from ``cells/CELL.spice`` in the
-    repository (compared without comments, case, spacing or line breaks, so a
-    reformatted copy of the schematic is still the schematic).  Schematic when
-    SIGNOFF_NETLIST is unset or holds the schematic text.  Fails when it is set
-    but empty, unreadable, or has no (or more than one) ``.subckt CELL``.
+    Extracted when its text differs from ``cells/CELL.spice`` in the repository
+    (compared without comments, case, spacing or line breaks, so a reformatted
+    copy of the schematic is still the schematic).  Fails when the file is
+    unreadable or has no (or more than one) ``.subckt CELL``.
     """
-    if ENV not in os.environ:
-        return SCHEMATIC
-    value = os.environ[ENV]
-    if not value.strip():
-        raise InputError(f"{ENV} is set but empty; unset it for a schematic run")
-    netlist = Path(value)
-    found = subckt_blocks(_read(netlist, ENV), cell)
+    found = subckt_blocks(_read(netlist, label), cell)
     if not found:
-        raise InputError(f"{ENV} {netlist}: holds no .subckt {cell}")
+        raise InputError(f"{label} {netlist}: holds no .subckt {cell}")
     if len(found) > 1:
-        raise InputError(f"{ENV} {netlist}: holds {len(found)} definitions of .subckt {cell}")
+        raise InputError(f"{label} {netlist}: holds {len(found)} definitions of .subckt {cell}")
     schematic_path = REPO_ROOT / "cells" / f"{cell}.spice"
     reference = subckt_blocks(_read(schematic_path, "schematic"), cell)
     if len(reference) != 1:
         raise InputError(f"schematic {schematic_path}: holds {len(reference)} definitions "
                          f"of .subckt {cell}, need exactly one")
     return SCHEMATIC if found[0] == reference[0] else EXTRACTED
+
+
+def core_view(cell: str = "csa_core") -> str:
+    """The view of ``cell`` in the sign-off netlist named by SIGNOFF_NETLIST.
+
+    Schematic when SIGNOFF_NETLIST is unset; fails when it is set but empty.
+    """
+    if ENV not in os.environ:
+        return SCHEMATIC
+    value = os.environ[ENV]
+    if not value.strip():
+        raise InputError(f"{ENV} is set but empty; unset it for a schematic run")
+    return netlist_view(Path(value), cell, ENV)
 
 
 def view_name(name: str, view: str) -> str:

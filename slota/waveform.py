@@ -25,7 +25,7 @@ def _one_line(text: str) -> str:
     return " ".join(str(text).split())
 
 
-def _read_text(path: str | Path) -> str:
+def read_text(path: str | Path) -> str:
     p = Path(path)
     try:
         return p.read_text(encoding="utf-8")
@@ -111,7 +111,7 @@ class Table:
 
 def read_table(path: str | Path, min_rows: int = 1) -> Table:
     """Read a wrdata file with a header of vector names; fail on anything malformed."""
-    text = _read_text(path)
+    text = read_text(path)
     lines = [(n, ln) for n, ln in enumerate(text.splitlines(), 1) if ln.strip()]
     if not lines:
         raise InputError(f"{path}: empty file")
@@ -158,7 +158,7 @@ def read_values(path: str | Path, keep: Callable[[str], bool] | None = None) -> 
     is not a finite number fails, and so does a name given twice with
     different values or a file with no kept line.
     """
-    text = _read_text(path)
+    text = read_text(path)
     values: dict[str, float] = {}
     for line_no, line in enumerate(text.splitlines(), 1):
         match = _VALUE_LINE.match(line)

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from slota import enc
-from slota.enc import ELECTRON, integrate_psd, noise_shares
+from slota.enc import ELECTRON, Resolver, fractions, integrate_psd, parse_group, read_summary
+from slota.netlist import read_cell
 from slota.waveform import InputError
 
 BOLTZMANN = 1.380649e-23
@@ -108,46 +109,106 @@ def test_enc_with_flat_noise(tmp_path, cli, write_table, pulse_1fc):
     assert fig["enc_e"] == pytest.approx(vrms / (1e-3 * ELECTRON / 1e-15), rel=0.01)
 
 
-def test_noise_shares(cases):
-    shares = noise_shares(cases / "noise_summary.txt", r"xcsa\.xm1\.",
-                          [("load", r"xcsa\.xm5[ab]\."), ("casc", r"xm7")])
-    # input id 4e-5; load: id 1e-5 and 2e-5, 1overf 3e-5 and 0; casc: id 2e-5, 1overf 1e-5
-    assert shares["load"] == (pytest.approx(5 / 16), pytest.approx(9 / 16))
-    assert shares["casc"] == (pytest.approx(4 / 16), pytest.approx(1 / 16))
+GROUPS = [r"amp=path:^xdut\.xamp\.", r"rd=path:^xdut\.xdiff\.", r"ri=path:^xdut\.xfb\.",
+          "reset=gate:VGF", "pole_zero=gate:VGP", r"bias=path:^xdut\.xbias\.", "m1=gate:IN",
+          "m4=current_source:VBN4", "m6=current_source:VBP6", "follower=channel:FOL",
+          "leakage=path:^rleakshot$"]
+# shares of the test summaries, the same in both views: the powers were written to add up to 100
+SHARES = {"amp": 34, "rd": 10, "ri": 6, "reset": 7, "pole_zero": 1, "bias": 9, "m1": 8, "m4": 5,
+          "m6": 2, "follower": 2, "leakage": 12, "other": 4}
+# M1's thermal power is 4; M4's transistor gives 2 thermal and 1 flicker, its resistors 1 thermal
+FRACTIONS = {"lambda_th_m4": 0.75, "lambda_f_m4": 0.25, "lambda_th_m6": 0.25, "lambda_f_m6": 0.25}
 
 
-def test_enc_prints_shares(cli, cases, rc_noise, pulse_1fc):
+def share_args(cases, view, groups=GROUPS, fractions=("m4", "m6")):
+    out = ["--summary", cases / f"noise_summary_{view}.txt",
+           "--netlist", cases / f"core_select_{view}.spice"]
+    for group in groups:
+        out += ["--group", group]
+    if fractions:
+        out += ["--input", "m1"]
+        for name in fractions:
+            out += ["--fraction", name]
+    return out
+
+
+@pytest.mark.parametrize("view", ["schematic", "extracted"])
+def test_shares_and_fractions_in_both_views(cli, cases, rc_noise, pulse_1fc, view):
     run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
-              "--charge", 1e-15, "--summary", cases / "noise_summary.txt",
-              "--input", r"xcsa\.xm1\.", "--source", r"load=xm5[ab]", "--source", "casc=xm7")
+              "--charge", 1e-15, *share_args(cases, view))
     assert run.code == 0, run.err
     fig = run.figures
-    assert fig["lambda_th_load"] == pytest.approx(0.3125)
-    assert fig["lambda_f_load"] == pytest.approx(0.5625)
-    assert fig["lambda_th_casc"] == pytest.approx(0.25)
-    assert fig["lambda_f_casc"] == pytest.approx(0.0625)
+    for name, share in SHARES.items():
+        assert fig[f"share_{name}_pct"] == pytest.approx(share, abs=1e-6)
+    for name, value in FRACTIONS.items():
+        assert fig[name] == pytest.approx(value, rel=1e-6)
+    assert sum(fig[f"share_{name}_pct"] for name in SHARES) == pytest.approx(100.0)
+
+
+def test_group_order_does_not_move_shares(cli, cases, rc_noise, pulse_1fc):
+    run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
+              "--charge", 1e-15, *share_args(cases, "extracted", GROUPS[::-1]))
+    assert run.code == 0, run.err
+    assert run.figures["share_amp_pct"] == pytest.approx(34.0)
+    assert run.figures["share_leakage_pct"] == pytest.approx(12.0)
+
+
+def test_current_source_counts_its_resistors(cases):
+    summary = read_summary(cases / "noise_summary_schematic.txt")
+    for selector, thermal in (("current_source:VBN4", 0.75), ("gate:VBN4", 0.5)):
+        groups = [parse_group("m1=gate:IN"), parse_group(f"m4={selector}")]
+        core = read_cell(cases / "core_select_schematic.spice", "csa_core")
+        resolver = Resolver(summary, core, ("xdut", "xcsa"))
+        members = {group.name: resolver.pick(group) for group in groups}
+        assert fractions(summary, members, "m1", ["m4"])["m4"] == (
+            pytest.approx(thermal), pytest.approx(0.25))
+
+
+def test_core_is_read_from_signoff_netlist(cli, cases, rc_noise, pulse_1fc, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "core_select_extracted.spice"))
+    arguments = share_args(cases, "extracted")
+    del arguments[2:4]
+    run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
+              "--charge", 1e-15, *arguments)
+    assert run.code == 0, run.err
+    assert run.figures["share_m4_pct"] == pytest.approx(5.0)
+    # the schematic's names are not in the extracted summary
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "core_select_schematic.spice"))
+    run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
+              "--charge", 1e-15, *arguments)
+    run.assert_failed()
+    assert "has no noise line" in run.err
 
 
 @pytest.mark.parametrize("extra, message", [
-    (["--input", "xm1", "--source", "load=xm99"], "matches no device"),
-    (["--input", "xm99", "--source", "load=xm5"], "matches no device"),
-    (["--input", "xm1", "--source", "load=xm5", "--source", "more=xm5a"], "matches both"),
-    (["--input", "xm", "--source", "load=xm5"], "matches both"),
-    (["--input", "xm1", "--source", "load=xm5", "--source", "load=xm7"], "distinct"),
-    (["--input", "xm1", "--source", "load"], "NAME=REGEX"),
-    (["--input", "xm1", "--source", "load=("], "not a regular expression"),
-    (["--input", "xm1"], "at least one --source"),
+    (["--group", "csa=path:^xdut\\.xcsa\\."], "and in group"),
+    (["--group", "nothing=gate:NOPE"], "matches no device"),
+    (["--group", "nothing=path:^xdut\\.xnone\\."], "matches no device"),
+    (["--group", "bad=drain:IN"], "expected one of"),
+    (["--group", "bad=path:("], "not a regular expression"),
+    (["--group", "other=gate:IN"], "NAME=SELECTOR"),
+    (["--group", "amp=gate:IN"], "distinct"),
+    (["--core-path", "xdut.xwrong"], "has no noise line"),
+    (["--fraction", "m9"], "no --group 'm9'"),
 ])
-def test_share_arguments_fail(cli, cases, rc_noise, pulse_1fc, capsys, extra, message):
+def test_share_arguments_fail(cli, cases, rc_noise, pulse_1fc, extra, message):
     run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
-              "--charge", 1e-15, "--summary", cases / "noise_summary.txt", *extra)
+              "--charge", 1e-15, *share_args(cases, "schematic"), *extra)
     run.assert_failed()
     assert message in run.err
 
 
-def test_sources_need_a_summary(cli, rc_noise, pulse_1fc):
+def test_fraction_needs_an_input(cli, cases, rc_noise, pulse_1fc):
+    arguments = share_args(cases, "schematic", fractions=()) + ["--fraction", "m4"]
+    run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
+              "--charge", 1e-15, *arguments)
+    run.assert_failed()
+    assert "go together" in run.err
+
+
+def test_groups_need_a_summary(cli, rc_noise, pulse_1fc):
     cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START, "--charge", 1e-15,
-        "--input", "xm1", "--source", "load=xm5").assert_failed()
+        "--group", "m1=gate:IN").assert_failed()
 
 
 def test_positive_pulse_has_no_enc(tmp_path, cli, write_table, crrc_pulse, rc_noise):
@@ -175,16 +236,38 @@ def test_bad_pulse_file_fails(cli, bad_inputs, rc_noise, kind):
         "--charge", 1e-15).assert_failed()
 
 
-@pytest.mark.parametrize("summary", ["missing", "empty", "garbled", "no_devices"])
-def test_bad_summary_fails(tmp_path, cli, cases, rc_noise, pulse_1fc, summary):
+def _cut(cases, path, drop):
+    lines = (cases / "noise_summary_schematic.txt").read_text().splitlines()
+    path.write_text("\n".join(line for line in lines if not drop(line)) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("summary, message", [
+    ("missing", "no such file"), ("empty", "no 'name = value' lines"),
+    ("garbled", "not a number"), ("no_devices", "no device lines"),
+    ("no_total", "no onoise_total line"), ("lost_device", "add up to 88%"),
+    ("lost_total", "no total line"),
+])
+def test_bad_summary_fails(tmp_path, cli, cases, rc_noise, pulse_1fc, summary, message):
     no_devices = tmp_path / "only_total.txt"
     no_devices.write_text("onoise_total = 1e-4\ninoise_total = 1e-3\n")
     empty = tmp_path / "empty.txt"
     empty.write_text("")
     path = {"missing": tmp_path / "none.txt", "empty": empty,
-            "garbled": cases / "noise_summary_garbled.txt", "no_devices": no_devices}[summary]
-    cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START, "--charge", 1e-15,
-        "--summary", path, "--input", "xm1", "--source", "casc=xm7").assert_failed()
+            "garbled": cases / "noise_summary_garbled.txt", "no_devices": no_devices,
+            "no_total": _cut(cases, tmp_path / "no_total.txt",
+                             lambda line: line.startswith("onoise_total =")),
+            "lost_device": _cut(cases, tmp_path / "lost_device.txt", lambda line: "rleakshot" in line),
+            "lost_total": _cut(cases, tmp_path / "lost_total.txt", lambda line: line.startswith(
+                "onoise_total.m.xdut.xcsa.xm4.msky130_fd_pr__nfet_01v8 ="))}[summary]
+    # without the leakage's lines its group would match nothing, so it is left out
+    groups = GROUPS[:-1] if summary == "lost_device" else GROUPS
+    arguments = share_args(cases, "schematic", groups)
+    arguments[1] = path
+    run = cli(enc.main, "--noise", rc_noise, "--pulse", pulse_1fc, "--start", START,
+              "--charge", 1e-15, *arguments)
+    run.assert_failed()
+    assert message in run.err
 
 
 def test_module_runs(run_module, rc_noise, pulse_1fc, bad_inputs):

@@ -58,6 +58,13 @@ def test_too_few_rows_fail(cli, cases):
     assert "at least 3" in run.err
 
 
+def test_lost_measure_fails(cli, cases):
+    # the linearity deck writes the charge alone when its find fails
+    run = cli(inl.main, cases / "inl_lost_measure.txt")
+    run.assert_failed()
+    assert "line 4: 1 columns" in run.err
+
+
 def test_wrong_column_count_fails(tmp_path, cli, write_table):
     path = write_table(tmp_path / "three.txt", ["charge", "a", "b"], Q, Q, Q)
     cli(inl.main, path).assert_failed()

@@ -1,12 +1,14 @@
 """Start-up settling on signals that settle at known times."""
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from slota import settle
-from slota.settle import settle_time
+from slota.settle import gain_band, settle_time
+from slota.waveform import InputError
 
 RAMP_END = 10e-6
 PULSE = 520e-6
@@ -65,9 +67,12 @@ def bench(tmp_path, write_table, grid):
     return write
 
 
+LIMITS = Path(__file__).resolve().parent / "cases" / "limits_gain.toml"
+
+
 def args(tran, final, **over):
     options = {"ramp-end": RAMP_END, "tolerance": TOL, "pulse-start": PULSE, "charge": 20e-15,
-               "gain-min": 3.75, "gain-max": 6.25, "window-end": WINDOW_END}
+               "limits": LIMITS, "gain-row": "gain", "window-end": WINDOW_END}
     options.update(over)
     out = [tran, final]
     for key, value in options.items():
@@ -131,6 +136,39 @@ def test_all_settled_at_ramp_end(cli, bench):
     assert run.figures["settle_us"] == 0.0
 
 
+def test_gain_band_comes_from_the_named_row(cli, bench):
+    assert gain_band(LIMITS, "gain") == (3.75, 6.25)
+    assert gain_band(LIMITS, "gain_typical") == (4.5, 5.5)
+    # 120 mV is 6 mV/fC, inside the band of gain and outside that of gain_typical
+    files = bench(["out", "core_in"], pulse_mv=120.0)
+    wide = cli(settle.main, *args(*files))
+    assert wide.figures["settle_us"] == pytest.approx(known("core_in"), rel=0.005)
+    narrow = cli(settle.main, *args(*files, **{"gain-row": "gain_typical"}))
+    assert narrow.figures["settle_us"] == pytest.approx(WINDOW_US)
+    assert "of row gain_typical" in narrow.out
+
+
+def test_locked_gain_row_is_read():
+    locked = Path(__file__).resolve().parents[1] / "signoff" / "slota.limits.toml"
+    assert gain_band(locked, "gain") == (3.75, 6.25)
+
+
+@pytest.mark.parametrize("limits, row, message", [
+    ("limits_gain.toml", "gains", "0 rows named"),
+    ("limits_gain.toml", "tpeak", "not mV/fC"),
+    ("limits_gain.toml", "gain_open", "needs a min below its max"),
+    ("limits_garbled.toml", "gain", "not TOML"),
+    ("no_such_limits.toml", "gain", "no such file"),
+])
+def test_bad_gain_row_fails(cli, bench, limits, row, message):
+    path = LIMITS.parent / limits
+    run = cli(settle.main, *args(*bench(["out", "core_in"]), limits=path, **{"gain-row": row}))
+    run.assert_failed()
+    assert message in run.err
+    with pytest.raises(InputError):
+        gain_band(path, row)
+
+
 def test_missing_final_fails(cli, bench, tmp_path):
     tran, final = bench(["out", "core_in"])
     final.write_text("v(out) = 0.9\n")
@@ -141,7 +179,7 @@ def test_missing_final_fails(cli, bench, tmp_path):
 
 @pytest.mark.parametrize("over", [
     {"ramp-end": 600e-6}, {"pulse-start": 5e-6}, {"window-end": 500e-6},
-    {"gain-min": 7.0}, {"pulse-start": 700e-6, "window-end": 800e-6}, {"ramp-end": -1e-6},
+    {"pulse-start": 700e-6, "window-end": 800e-6}, {"ramp-end": -1e-6},
 ])
 def test_inconsistent_times_fail(cli, bench, over):
     cli(settle.main, *args(*bench(["out", "core_in"]), **over)).assert_failed()

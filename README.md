@@ -48,6 +48,8 @@ The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot
 | shaper_pm | at least 55 deg | 77.8 deg | 70.7 deg, fast_hot, 250 ns | met |
 | startup | at most 500 us | 187.4 us | 439.7 us, slow_cold | met |
 | power | at most 2 mW at tt | 1.016 mW | | met |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.19% | 0.19%, tt | met |
+| range_switch_excursion | at most 200 mV after a RANGE change | 28.0 mV | 43.8 mV, fast_hot | met |
 | model_peak | at most 5% | | | open: no model yet |
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
@@ -101,9 +103,18 @@ make test
 
 `make tran` builds a local Python environment in `.venv` on first use and reports peak, peaking
 time and undershoot of a 20 fC pulse at tt, 1.8 V, 27 C in the 250 ns range. It takes
-`CORNER=tt|ss|ff|sf|fs VDD=1.8 TEMP=27 RANGE=fast|slow Q=20f`. `make noise` takes the same
-variables and prints ENC. CORNER picks the kit's process corner with typical resistors and
-capacitors, while signoff's corners move the passives as well. `make test` runs the pytest suite and then `signoff run` on each
+`CORNER=tt|ss|ff|sf|fs VDD=1.8 TEMP=27 RANGE=fast|slow Q=20f VIEW=schematic|extracted`.
+`make noise` takes the same variables and prints ENC with each main group's share of the output
+noise power. CORNER picks the kit's process corner with typical resistors and capacitors, while
+signoff's corners move the passives as well. `VIEW=extracted` simulates
+`build/extracted/csa_core.spice` (written by `signoff extract signoff/csa_core.toml csa_core`)
+in place of the schematic core, and the first line of the output names the view that the
+simulated netlist holds. Both targets measure with the post line of their bench in
+`signoff/slota.toml`.
+
+`make crossings` runs each bench once at the crossings of the specification's ranges that the
+locked corners leave out (`benches/crossings.toml`, outside CI) and writes the table to
+`build/crossings/table.md`. `make test` runs the pytest suite and then `signoff run` on each
 configuration in `signoff/`.
 
 The project needs ngspice, Magic, Netgen, KLayout and OpenVAF, the SKY130 kit under `PDK_ROOT`,
