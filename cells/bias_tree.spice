@@ -30,9 +30,9 @@ xmprc pg pc pm VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.
 xrpb pg pc VSS sky130_fd_pr__res_high_po w=0.35 l=17
 
 * PMOS outputs, 10 uA each unless noted
-* M4 replica
-xmpo1 po1m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmpo1c n4 pc po1m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* M4 replica, 40 uA
+xmpo1 po1m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=4 ad=18.56 as=18.56 pd=128.6 ps=128.6
+xmpo1c n4 pc po1m VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 ad=18.56 as=18.56 pd=128.6 ps=128.6
 * NMOS cascode gate
 xmpo2 po2m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpo2c n3 pc po2m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -51,16 +51,12 @@ xmpo6c tgp pc po6m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd
 xmpo7 po7m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpo7c ns pc po7m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* M4 replica, one finger of M4 with 32 times its degeneration
-xmn4 n4 n4 r4_1 VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1.5 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* M4 replica, four fingers of M4 with 8 times its degeneration, at 40 uA
+* At one finger the replica branch's noise reached M4 with a current gain of 32, and its flicker
+* was the bias tree's largest term at 1 us.
+xmn4 n4 n4 r4_1 VSS sky130_fd_pr__nfet_01v8 w=30 l=1.5 nf=4 ad=5.438 as=5.438 pd=38.95 ps=38.95
 xr4_1 r4_1 r4_2 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_2 r4_2 r4_3 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_3 r4_3 r4_4 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_4 r4_4 r4_5 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_5 r4_5 r4_6 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_6 r4_6 r4_7 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_7 r4_7 r4_8 VSS sky130_fd_pr__res_high_po w=2.85 l=38
-xr4_8 r4_8 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
+xr4_2 r4_2 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
 
 * NMOS cascode gate, a weak diode so that node A sits near 0.59 V at tt
 xmn3 n3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -122,10 +118,9 @@ xcf6b VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 xcf6c VDD VBP6 sky130_fd_pr__cap_mim_m3_1 w=54 l=54
 * M4's gate needs a capacitor to VSS well above its own gate-source capacitance, or the gate
 * follows the source and the degeneration is lost in the noise. The filter's own noise in the
-* shaping band falls as 1/(tau C), so C is large and three units in parallel keep tau short.
+* shaping band falls as 1/(tau C), so C is large and two units in parallel keep tau short.
 xrf4_1 n4 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf4_2 n4 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf4_3 n4 VSS VBN4 n4 sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcf4 VBN4 VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * MOS capacitors, four times denser than MIM, for the rest of about 30 pF
 xcf4m1 VSS VBN4 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -163,19 +158,20 @@ xrfgp_8 rfg_7 VSS vgff VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as
 xcfg vgff VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * V1R to the shaper
-* The resistor's noise in the shaping band falls as 1/(tau C), so the time constant is held near
-* 50 us (start-up) and C is made large. The NMOS unit carries the line at slow_cold, where V1R
-* is low and the PMOS units are barely on.
+* The resistor's noise in the shaping band falls as 1/(tau C), so C is 60 pF and the time
+* constant as long as start-up allows. The NMOS units carry the line at slow_cold, where V1R is
+* low and the PMOS units are barely on.
 xrf1_1 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf1_2 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrf1_3 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrf1_4 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrf1_4 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrf1_5 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xrf1_6 V1R VDD V1RF VSS sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xcf1a V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1b V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1c V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1d V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1e V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1f V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * cascode gate lines
 * Nodes A and B are capacitive in the shaping band, so noise on a cascode gate reaches CORE.

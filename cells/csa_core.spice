@@ -10,7 +10,7 @@ xm1 a IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=24.65 as=24.65
 * unit of gm, so no plain M4 fits the window at a thermal fraction below one. M4 is degenerated
 * by 1.1 kOhm (0.32 V at tt) and runs near weak inversion, which leaves the resistor's 4kT/R as
 * the main term: thermal fraction 0.41, flicker 0.08 (250 ns) and 0.26 (1 us), measured at tt.
-* 32 fingers so that the bias tree's replica is exactly one finger.
+* 32 fingers so that the bias tree's replica is exactly four of them.
 xm4 a VBN4 s4 VSS sky130_fd_pr__nfet_01v8 w=240 l=1.5 nf=32 ad=35.89 as=35.89 pd=257.1 ps=257.1
 xr4a s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
 xr4b s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
