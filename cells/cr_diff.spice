@@ -17,7 +17,7 @@ XRDF1 X NRDF1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDF2 NRDF1 NRDF2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDF3 NRDF2 NRDF3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDF4 NRDF3 DMID VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
-* 1 us: fourteen more, 51.4 kOhm, at the SUM end where the switch sees almost no signal
+* 1 us: thirteen more, 48.6 kOhm, at the SUM end where the switch sees almost no signal
 XRDS1 DMID NRDS1 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDS2 NRDS1 NRDS2 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDS3 NRDS2 NRDS3 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
@@ -30,8 +30,7 @@ XRDS9 NRDS8 NRDS9 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDS10 NRDS9 NRDS10 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDS11 NRDS10 NRDS11 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 XRDS12 NRDS11 NRDS12 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
-XRDS13 NRDS12 NRDS13 VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
-XRDS14 NRDS13 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
+XRDS13 NRDS12 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=2.086
 * switch, twice the Ri switch because Rd is five times smaller than Ri
 XMSDN DMID RSB SUM VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMSDP DMID RS SUM VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -16,7 +16,7 @@ XRIF7 NRIF6 NRIF7 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIF8 NRIF7 NRIF8 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIF9 NRIF8 NRIF9 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIF10 NRIF9 FMID VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
-* 1 us: thirty-five more, 248 kOhm, at the SUM end where the switch sees no swing
+* 1 us: thirty-four more, 243 kOhm, at the SUM end where the switch sees no swing
 XRIS1 FMID NRIS1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIS2 NRIS1 NRIS2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIS3 NRIS2 NRIS3 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
@@ -50,8 +50,7 @@ XRIS30 NRIS29 NRIS30 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIS31 NRIS30 NRIS31 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIS32 NRIS31 NRIS32 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 XRIS33 NRIS32 NRIS33 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
-XRIS34 NRIS33 NRIS34 VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
-XRIS35 NRIS34 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
+XRIS34 NRIS33 SUM VSS sky130_fd_pr__res_high_po w=0.35 l=4.942
 * switch, 0.38 kOhm at tt and 1.6 kOhm at ss, -20 C
 XMSFN FMID RSB SUM VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMSFP FMID RS SUM VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
