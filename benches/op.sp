@@ -6,9 +6,12 @@ SLOTA operating point and CSA window margins, after a settled transient
 .option method=gear
 
 * Margins follow the window budget: reset sink headroom (VGF above 0.1 V), CORE above node A
-* plus M3's saturation voltage, CORE plus a 40 fC step (0.2 V) below node B less M5's, M4 and
-* M6 in saturation, and 0.15 V across the follower's sink.
+* plus M3's saturation voltage, CORE plus a 40 fC step (0.2 V) below node B less M5's, M4 (above
+* its degeneration) and M6 in saturation, and 0.15 V across the follower's sink. The bias tree's
+* branch currents follow.
 * The transient shows that the operating point is the state the channel settles to.
+* Device parameters are read by instance name, so this bench runs on the schematic core only
+* (signoff sim op --schematic).
 .control
 set num_threads=1
 tran 20n 50u 0 20n
