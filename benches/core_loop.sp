@@ -6,8 +6,8 @@ SLOTA drawn core loop gain, Tian's probe between CORE and the feedback network
 xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh vdd 0 bias_tree
 xcsa in core cfb fol x v1r v1rs vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
 xdiff fol x sum rs rsb vdd 0 cr_diff
-xamp sum v1rf out rs rsb ibsh vdd 0 shaper_amp
-xfb sum out rs rsb vdd 0 shaper_fb
+xamp sum v1rf amp out rs rsb ibsh vdd 0 shaper_amp
+xfb sum amp rs rsb vdd 0 shaper_fb
 xrange range rs rsb vdd 0 range_buf
 
 * wiring between the blocks, outside the drawn core, estimated as in the channel

@@ -11,6 +11,8 @@ import klayout.db as db
 DEVICES = {
     "m1": dict(model="pfet_lvt", w=160, l=0.5, nf=16),
     "m1r": dict(model="pfet_lvt", w=20, l=0.5, nf=2),
+    "m3r": dict(model="nfet_lvt", w=20, l=0.5, nf=4),
+    "m6r": dict(model="pfet", w=100, l=1, nf=10),
     "m4": dict(model="nfet", w=240, l=1.5, nf=32, rows=2),
     "m3": dict(model="nfet_lvt", w=40, l=0.5, nf=8),
     "m5": dict(model="pfet_lvt", w=80, l=0.5, nf=8),
@@ -445,17 +447,13 @@ def m1_row():
     assert (fw_r, l_r) == (fw, l) and nf % 4 == 0 and nf_r % 2 == 0
     side = nf // 2
     gates = ["VDD"] + ["IN"] * side + ["V1R"] * nf_r + ["IN"] * side + ["VDD"]
-    columns = ["VDD"] + alternate(side, "VDD", "a") + alternate(nf_r, "VDD", "V1R")[1:] + alternate(side, "VDD", "a")[1:] + ["VDD"]
-    return model, fw, l, gates, columns, ["a", "V1R", "VDD", "IN"], []
+    columns = ["VDD"] + alternate(side, "VDD", "a") + alternate(nf_r, "VDD", "AR")[1:] + alternate(side, "VDD", "a")[1:] + ["VDD"]
+    return model, fw, l, gates, columns, ["a", "AR", "V1R", "VDD", "IN"], []
 
 
 def device_rows(name, columns, gate, up, down):
     model, fw, l, nf, rows = fingers(name)
     return [(model, fw, l, [gate] * nf, columns(nf), up, down) for _ in range(rows)]
-
-
-TRUNKS = ["VSS", "VDD", "a", "b", "s4", "CORE", "CFB", "X", "FOL", "V1R", "VGFR", "VGF", "VGP",
-          "VBN4", "VBN3", "VBP5", "VBP6", "VBNS"]
 
 
 def measure(build):
@@ -492,8 +490,8 @@ def stub(c, nets, net, x, y, to_y, vertical):
     nets.add(net, "met4", to_y, [x])
 
 
-PORTS = "IN CORE CFB FOL X V1R VGFR VGF VGP VBN4 VBN3 VBP5 VBP6 VBNS VDD VSS".split()
-TRUNKS = ["VSS", "VDD", "a", "b", "s4", "CORE", "CFB", "X", "FOL", "V1R", "VGFR", "VGF", "VGP",
+PORTS = "IN CORE CFB FOL X V1R AR VGFR VGF VGP VBN4 VBN3 VBP5 VBP6 VBNS VDD VSS".split()
+TRUNKS = ["VSS", "VDD", "a", "b", "s4", "CORE", "CFB", "X", "FOL", "V1R", "AR", "VGFR", "VGF", "VGP",
           "VBN4", "VBN3", "VBP5", "VBP6", "VBNS"]
 
 
@@ -503,12 +501,14 @@ def right_stack(c, nets, x, y):
     sink += device_rows("m4", lambda nf: alternate(nf, "s4", "a"), "VBN4", ["a", "VBN4"], ["s4"])
     box = group(c, nets, x, y, sink, "VSS", "p", False)
     cascode = device_rows("m3", lambda nf: alternate(nf, "a", "CORE"), "VBN3", ["CORE", "VBN3"], ["a"])
+    cascode += device_rows("m3r", lambda nf: alternate(nf, "AR", "V1R"), "VBN3", ["V1R", "VBN3"], ["AR"])
     follower = device_rows("msf", lambda nf: alternate(nf, "FOL", "VDD"), "CORE", ["VDD", "CORE"], ["FOL"])
     follower += device_rows("msfs", lambda nf: alternate(nf, "FOL", "VSS"), "VBNS", ["VBNS"], ["FOL", "VSS"])
     box = group(c, nets, x, box[3] + 1.0, [("band", cascode + follower)], "VSS", "p", False)
     source = device_rows("m5", lambda nf: alternate(nf, "b", "CORE"), "VBP5", ["CORE", "VBP5"], ["b"])
     source += device_rows("m6", lambda nf: alternate(nf, "VDD", "b"), "VBP6", ["b", "VBP6"], ["VDD"])
-    return group(c, nets, x, box[3] + 1.0, [("band", source)], "VDD", "n", True)
+    replica = device_rows("m6r", lambda nf: alternate(nf, "VDD", "V1R"), "VBP6", ["V1R", "VBP6"], ["VDD"])
+    return group(c, nets, x, box[3] + 1.0, [("band", source), ("band", replica)], "VDD", "n", True)
 
 
 def bar_boxes(bars, trunk_x):
