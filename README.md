@@ -112,6 +112,13 @@ in place of the schematic core, and the first line of the output names the view 
 simulated netlist holds. Both targets measure with the post line of their bench in
 `signoff/slota.toml`.
 
+`make layout` draws the CSA core with `layout/csa_core.py` into `build/layout/csa_core.gds`, and
+`make layout-png` renders it to `doc/csa_core_layout.png`. `make pex` builds the layout, runs
+`signoff run signoff/csa_core.toml` (DRC, LVS, extraction and the core's phase margin), writes
+`build/extracted/csa_core.spice` and then runs `make tran` and `make noise` with `VIEW=extracted`.
+It stops at the first step that fails, and a sign-off verdict other than SIGNOFF PASS counts as a
+failure.
+
 `make crossings` runs each bench once at the crossings of the specification's ranges that the
 locked corners leave out (`benches/crossings.toml`, outside CI) and writes the table to
 `build/crossings/table.md`. `make test` runs the pytest suite and then `signoff run` on each
@@ -121,8 +128,8 @@ The project needs ngspice, Magic, Netgen, KLayout and OpenVAF, the SKY130 kit un
 and the sign-off command `signoff`, which judges every row of the specification over the corners
 and a fixed-seed mismatch run. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. `make pex`, `make model`, `make rate`, `make linearity` and `make datasheet`
-exit with an error until those parts are built.
+`signoff/pending`. `make model`, `make rate`, `make linearity` and `make datasheet` exit with an
+error until those parts are built.
 
 ## Files
 
