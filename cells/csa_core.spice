@@ -1,15 +1,17 @@
 * SLOTA charge-sensitive amplifier core
 .subckt csa_core IN CORE CFB FOL X V1R AR VGFR VGF VGP VBN4 VBN3 VBP5 VBP6 VBNS VDD VSS
 
-* input device, from slota/sizing.py: capacitive matching to the detector asks for 290 um, and
+* input device, from slota/sizing.py: capacitive matching to the detector asks for 286 um, and
 * 160 um keeps Vsg near 0.55 V at tt for the top of the window at fast_hot
 xm1 a IN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9
 
 * folded cascode, current source M4
-* The kit's nfet_01v8 noise model puts a saturated M4 at about 2.4 times M1's white noise per
-* unit of gm, so no plain M4 fits the window at a thermal fraction below one. M4 is degenerated
-* by 1.1 kOhm (0.32 V at tt) and runs near weak inversion, which leaves the resistor's 4kT/R as
-* the main term: thermal fraction 0.41, flicker 0.08 (250 ns) and 0.26 (1 us), measured at tt.
+* The kit's nfet_01v8 noise model gives a saturated M4 about 2.4 times M1's white noise per unit
+* of gm, so no plain M4 fits the window at a thermal fraction below one. M4 is degenerated and
+* runs near weak inversion, and the resistor's 4kT/R sets most of its noise. slota/sizing.py
+* gives 192/1.15 um and 858 Ohm at tt for fractions of 0.45 (thermal) and 0.5 (flicker, 1 us).
+* We take 240/1.5 um and 1.1 kOhm (0.32 V), so that the thermal fraction stays under 0.5 at
+* fast_hot: measured at tt 0.40 thermal, 0.07 (250 ns) and 0.24 (1 us) flicker.
 * 32 fingers so that the bias tree's replica is exactly four of them.
 xm4 a VBN4 s4 VSS sky130_fd_pr__nfet_01v8 w=240 l=1.5 nf=32 ad=35.89 as=35.89 pd=257.1 ps=257.1
 xr4a s4 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=38
@@ -20,7 +22,8 @@ xm3 CORE VBN3 a VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=6.525 as=6.52
 
 * output branch, 24 uA, M5 and M6 wide and near weak inversion
 * Together they take about 0.18 V, so 40 fC still fits above CORE at fast_hot, where a is
-* 0.36 V. M6's thermal fraction is 0.19 at tt.
+* 0.36 V. slota/sizing.py asks for 109/1 um for a 0.09 V saturation voltage; 250/1 um leaves
+* M6 more room. M6's thermal fraction is 0.16 at tt.
 xm5 CORE VBP5 b VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=13.05 as=13.05 pd=92.61 ps=92.61
 xm6 b VBP6 VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=267.5 ps=267.5
 
@@ -28,7 +31,7 @@ xm6 b VBP6 VDD VDD sky130_fd_pr__pfet_01v8 w=250 l=1 nf=25 ad=37.7 as=37.7 pd=26
 xcf IN CFB sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
 
 * reset stack, twelve 0.42/5 um units so that .noise and the transient see a line
-* At If = 10 nA the 1 nA leakage holds CORE 33 mV above IN (op bench, tt). Shorter units
+* At If near 14 nA the 1 nA leakage holds CORE 45 mV above IN (op bench, tt). Shorter units
 * would cut the line noise further but make the stack less linear.
 * Wells sit on the CFB end, the highest node, to keep every junction reverse biased.
 xmf1 f1 VGF CFB CFB sky130_fd_pr__pfet_01v8_lvt w=0.42 l=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

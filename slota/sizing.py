@@ -34,7 +34,7 @@ VDD = 1.8
 
 # Bias points
 I_INPUT = 300e-6
-I_OUTPUT = 40e-6
+I_OUTPUT = 24e-6
 V_NODE_A = 0.6
 VSD_M6 = 0.2
 
@@ -53,7 +53,8 @@ LAMBDA_TH_M4 = 0.45
 LAMBDA_F_M4 = 0.5
 LAMBDA_F_M6 = 0.5
 VDSAT_M4 = 0.125
-VDSAT_M6 = 0.125
+# M6 near weak inversion, so that M6 and M5 leave room for 40 fC above CORE at fast_hot
+VDSAT_M6 = 0.09
 TOLERANCE = 0.05
 STEP_TOLERANCE = 0.01
 
