@@ -56,33 +56,22 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/layout/csa_core.gds doc/csa_core_layout.png 800
 
-# each bench once at each crossing, one signoff sim a run
+# each bench once at each crossing, one signoff sim a run, the three crossings side by side
 # signoff sim exits 1 on any row not met, so its status is not used. Missed rows go in the table,
-# and a run that prints no figures fails the target through slota.crossings.
+# and a run that prints no figures fails the target through slota.crossings. The op bench reads
+# device parameters by name, so it runs on the schematic core.
 crossings: $(VENV)/ready
 	@rm -rf build/crossings && mkdir -p build/crossings
-	@status=0; \
-	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
-	  echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner"; \
-	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 2 \
+	@for corner in $(CROSSINGS); do ( for bench in $(CROSSING_BENCHES); do \
+	  view=; [ $$bench = op ] && view=--schematic; \
+	  echo "signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner $$view"; \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $$corner --samples 0 -j 2 $$view \
 	    --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
-	done; done; \
-	$(PY) -m slota.crossings build/crossings --config $(CROSSING_CONFIG) \
+	done ) & done; wait
+	@$(PY) -m slota.crossings build/crossings --config $(CROSSING_CONFIG) \
 	  $(addprefix --bench ,$(CROSSING_BENCHES)) $(addprefix --corner ,$(CROSSINGS)) \
-	  $(addprefix --figure ,$(CROSSING_FIGURES)) > build/crossings/table.md || status=1; \
-	cat build/crossings/table.md; exit $$status
-
-# the drawn core signed off alone, extracted, and simulated in the channel
-# signoff run exits 0 on SIGNOFF OPEN, so its last line must say SIGNOFF PASS.
-pex: $(VENV)/ready layout
-	@mkdir -p build/pex
-	signoff run signoff/csa_core.toml -j 2 | tee build/pex/signoff.log
-	@tail -n 1 build/pex/signoff.log | grep -q '^SIGNOFF PASS'
-	signoff extract signoff/csa_core.toml csa_core
-	@echo "make tran VIEW=extracted: $(CORNER), $(VDD) V, $(TEMP) C, $(RANGE) range, $(Q)C"
-	@$(MAKE) --no-print-directory tran VIEW=extracted
-	@echo "make noise VIEW=extracted: $(CORNER), $(VDD) V, $(TEMP) C, $(RANGE) range"
-	@$(MAKE) --no-print-directory noise VIEW=extracted
+	  $(addprefix --figure ,$(CROSSING_FIGURES)) > build/crossings/table.md; \
+	status=$$?; cat build/crossings/table.md; exit $$status
 
 # parts not built yet, listed in signoff/pending
 model rate linearity datasheet:

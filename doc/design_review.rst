@@ -177,6 +177,6 @@ summaries and spectra and ran one crossing. P1 to P6 come from the review of the
      - A drawn array of some 1,700 units extracted one by one would make the start-up run
        about 15 minutes a corner.
      - minor
-     - Mpz has 40 units a position and Magic extracts each unit, 596 devices in all. The
+     - Mpz has 40 units a position and Magic extracts each unit, 610 devices in all. The
        start-up bench's maximum step is as coarse as its judged nodes allow.
      - CI wall time printed by .ci/run

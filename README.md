@@ -4,15 +4,17 @@ SLOTA is one readout channel for a pixelated CZT gamma camera on SKY130: a charg
 amplifier (CSA) and a first-order CR-RC shaper. The CSA integrates the electrons collected on one
 anode pixel, and the shaper turns its step into a negative-going pulse at about 5 mV/fC. The RANGE
 pin selects a peaking time of 250 ns or 1 us at the same gain. The channel runs from 1.62 to 1.98 V
-and from -20 to 85 C, and takes its bias from a 10 uA reference pushed into IREF.
+and from -20 to 85 C, and takes its bias from a 10 uA reference pushed into IREF. The CSA core is
+drawn (`layout/csa_core.py`), and every channel bench simulates its extraction with the other
+blocks as schematics.
 
 ```
                  +------------ Cf ------------+
                  +---- Mf stack (gate VGF) ---+                     Cd           Ri || Ci
   IN o---+---[M1 lvt]---folded cascode------ CORE ---[follower]---||---+--Rd---+---------------+
-         |            (M4 sink, M6 source)     |                       |        |  (-)          |
-      detector                                 +--- Mpz stack (gate VGP) X      +--[shaper amp]--+--o OUT
-   1 pF, 1 nA leakage                                                              (+) V1R filtered
+         |         (M4 + R4 sink, M6 source)   |                       |        |  (-)          |
+      detector                                 +--- Mpz stack (gate VGP) X      +--[shaper amp]--+--Ro--+--o OUT
+   1 pF, 1 nA leakage                                                              (+) V1R filtered      Co
   IREF o--[bias_tree]--> cascode and source gates, If, VGF, VGP, V1R      RANGE o--[range_buf]--> switches
 ```
 
@@ -29,70 +31,113 @@ is one hand-written SPICE subcircuit in `cells/`, and `cells/slota.spice` is the
 
 ## Results
 
-This is a first cut. Every figure below comes from `signoff sim signoff/slota.toml BENCH --corner C`
-on the schematic (no block is drawn yet), run on the committed sources, one bench at one corner.
-The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
+Every row of the specification is met at every corner on the extracted core, except model_peak,
+which waits for the model. The figures below come from one local run of
+`signoff run signoff/slota.toml` at commit 6cb2d62 (the cells have not changed since), with the
+CSA core extracted by Magic (capacitance only) and the bias tree, shaper and range decoder as
+schematics. The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| enc_250ns | at most 300 e rms | 217.5 e | 249.9 e, slow_hot | open: binds on the extracted core |
-| enc_1us | at most 250 e rms | 247.2 e | 275.8 e, slow_hot | open: binds on the extracted core, missed on the schematic at slow_hot and fast_hot |
-| tpeak_250ns | 175 to 350 ns | 252.0 ns | 194.4 ns, fast_cold; 321.7 ns, slow_hot | open: binds on the extracted core |
-| tpeak_1us | 700 to 1400 ns | 997.9 ns | 747.7 ns, fast_cold; 1304.1 ns, slow_hot | open: binds on the extracted core |
-| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.110 mV/fC | | met |
-| gain | 3.75 to 6.25 mV/fC | 5.110 mV/fC | 4.393, slow_cold; 5.847, fast_cold | met |
-| linearity | at most 2% of full scale | 0.13% | 2.21%, fast_hot, 250 ns | open: missed at fast_hot |
-| undershoot | at most 3% | 0.22% | 1.47%, fast_cold, 250 ns | met |
-| undershoot_mismatch | at most 3%, 20 samples at tt | 1.03% | | met |
-| csa_pm | at least 50 deg | 67.2 deg (0.5 pF) | 64.0 deg, slow_cold, 0.5 pF | open: binds on the extracted core |
-| shaper_pm | at least 55 deg | 77.8 deg | 70.7 deg, fast_hot, 250 ns | met |
-| startup | at most 500 us | 187.4 us | 439.7 us, slow_cold | met |
-| power | at most 2 mW at tt | 1.016 mW | | met |
-| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.19% | 0.19%, tt | met |
-| range_switch_excursion | at most 200 mV after a RANGE change | 28.0 mV | 43.8 mV, fast_hot | met |
+| enc_250ns | at most 300 e rms | 122.9 e | 137.2 e, fast_hot | met |
+| enc_1us | at most 250 e rms | 155.4 e | 170.8 e, slow_hot | met |
+| enc_1us_stretch | at most 200 e rms at tt | 155.4 e | | met (stretch, gates nothing) |
+| tpeak_250ns | 175 to 350 ns | 263.5 ns | 205.4 ns, fast_cold; 333.2 ns, slow_hot | met |
+| tpeak_1us | 700 to 1400 ns | 1043.2 ns | 807.1 ns, fast_cold; 1320.6 ns, slow_hot | met |
+| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.073 mV/fC | | met |
+| gain | 3.75 to 6.25 mV/fC | 5.073 mV/fC | 4.361, slow_cold; 5.786, fast_cold | met |
+| linearity | at most 2% of full scale | 0.07% | 0.78%, fast_hot, 250 ns | met |
+| undershoot | at most 3% | 0.21% | 0.69%, fast_cold, 250 ns | met |
+| undershoot_mismatch | at most 3%, 20 samples at tt | 0.52% | | met |
+| csa_pm | at least 50 deg | 72.9 deg (0.5 pF) | 63.9 deg, slow_cold, 0.5 pF | met |
+| shaper_pm | at least 55 deg | 74.4 deg (1 us) | 65.8 deg, fast_hot, 1 us | met |
+| startup | at most 500 us | 263.6 us | 391.7 us, slow_hot | met |
+| power | at most 2 mW at tt | 1.200 mW | | met |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.013% | 0.151%, slow_cold | met |
+| range_switch_excursion | at most 200 mV after a RANGE change | 12.4 mV | 25.0 mV, fast_hot | met |
+| m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | met |
+| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.070, 0.231 | | met |
 | model_peak | at most 5% | | | open: no model yet |
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
-peak of a simulated 1 fC pulse. The rows that bind on the extracted core print their schematic
-figures as `enc_schematic_e`, `tpeak_schematic_ns` and `pm_schematic_deg`, so they stay open until
-the core is drawn and extracted. `signoff/pending` lists every open row and every part not built
-yet, with its reason.
+peak of a simulated 1 fC pulse. After a RANGE change OUT settles within 1 mV of its new baseline
+in 3.0 us (fast to slow, slow_cold) and 0.8 us (slow to fast), in the same run. The drawn core
+alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean, netgen LVS match
+(40 devices, 17 ports), 10945 um2, 1152 fF of wiring, and core_pm 63.9 deg at slow_cold with
+0.5 pF (local run at 848f5a1). `signoff/pending` lists what is still open.
+
+### Where the noise is
+
+The noise benches print each group's share of the output noise power (same run, tt).
+
+| Group | 250 ns | 1 us |
+|---|---|---|
+| reset stack Mf | 21.9% | 35.9% |
+| M1 | 18.2% | 5.5% |
+| detector leakage, 1 nA | 13.4% | 34.8% |
+| Rd | 11.3% | 7.4% |
+| shaper amplifier | 10.8% | 3.3% |
+| Ri | 10.2% | 6.2% |
+| M4 with its resistors | 5.1% | 1.1% |
+| bias tree | 2.9% | 3.0% |
+| follower | 2.7% | 0.7% |
+| M6 | 1.9% | 0.3% |
+| pole-zero stack Mpz | 0.6% | 0.9% |
+| other (switches, output pole) | 1.2% | 0.8% |
 
 ### Noise fractions of M4 and M6
 
-`slota/sizing.py` sizes M1 from the detector capacitance and M4 and M6 from chosen fractions of
-M1's ENC squared, with device data read from the kit at tt. The noise benches read the same
-fractions back from ngspice's per-device noise summary (noise_fast and noise_slow at tt, schematic).
+`slota/sizing.py` matches M1 to the detector capacitance and then sizes M4, a current source
+degenerated by res_high_po, so that its thermal and flicker noise are chosen fractions of M1's,
+with each device's white and flicker noise taken from the kit. The noise benches read the
+fractions back from ngspice's per-device summary (same run, extracted core).
 
-| Fraction | Chosen | Measured, 250 ns | Measured, 1 us |
+| Fraction | Chosen | Measured, 250 ns, tt | Measured, 1 us, tt |
 |---|---|---|---|
-| lambda_th, M4 (thermal) | 0.45 | 1.09 | 1.09 |
-| lambda_f, M4 (flicker) | 0.50 at 1 us | 0.14 | 0.47 |
-| lambda_th, M6 (thermal) | 0.18 (from M6's saturation voltage) | 0.35 | 0.35 |
-| lambda_f, M6 (flicker) | 0.50 at most | 0.02 | 0.08 |
+| lambda_th, M4 with its resistors | 0.45 | 0.396 | 0.396 |
+| lambda_f, M4 | 0.5 at 1 us | 0.070 | 0.231 |
+| lambda_th, M6 | | 0.167 | 0.169 |
+| lambda_f, M6 | 0.5 at most | 0.008 | 0.038 |
 
-The thermal fraction is taken as gm/gm1: M4's 0.45 is chosen, and M6's 0.18 follows from sizing
-M6 for its saturation voltage. With each device's own white noise from the kit in place of a
-common gamma, the script predicts 1.08 for M4 and 0.19 for M6, against 1.09 and 0.35 from .noise.
-M4's thermal share is therefore about twice the chosen one, and the next sizing pass should aim
-at the kit-based figure.
+The script gives M4 192/1.15 um with 858 Ohm at tt for 0.45 and 0.5. The core takes 240/1.5 um
+and 1.1 kOhm, so that the thermal fraction stays under 0.5 at fast_hot (0.48 there, same run).
 
 ### CSA window
 
 The op bench prints the input device's source-gate voltage a, VGF, CORE and each margin of the CSA
-window (signoff sim op, schematic). The top margin is node B less M5's saturation voltage, as
-BSIM reports it, less CORE and a 40 fC step of 0.2 V.
+window (`signoff sim signoff/slota.toml op --schematic`, schematic core, since it reads device
+parameters by name). The top margin is node B less M5's saturation voltage, as BSIM reports it,
+less CORE and a 40 fC step of 0.2 V, and reads pessimistic: linearity is 0.78% where it is
+-215 mV.
 
-| Corner | a (V) | VGF (V) | CORE (V) | VGF above 0.1 V (mV) | CORE low (mV) | CORE top (mV) | M4 (mV) | M6 (mV) | follower (mV) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.550 | 0.725 | 1.284 | 625 | 703 | -89 | 64 | 149 | 447 |
-| slow_cold | 0.719 | 0.215 | 0.937 | 115 | 414 | 137 | 81 | 134 | 104 |
-| slow_hot | 0.554 | 0.575 | 1.114 | 475 | 455 | -149 | 44 | 163 | 297 |
-| fast_cold | 0.530 | 0.902 | 1.473 | 802 | 956 | -60 | 80 | 136 | 619 |
-| fast_hot | 0.364 | 1.271 | 1.648 | 1171 | 1001 | -341 | 40 | 115 | 814 |
+| Corner | a (V) | VGF (V) | CORE (V) | l (mV) | VGF above 0.1 V (mV) | CORE low (mV) | CORE top (mV) | M4 (mV) | M6 (mV) | follower (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.545 | 0.770 | 1.300 | 44.9 | 670 | 678 | 19 | 114 | 129 | 461 |
+| slow_cold | 0.716 | 0.248 | 0.952 | 48.3 | 148 | 384 | 228 | 52 | 116 | 116 |
+| slow_hot | 0.550 | 0.609 | 1.130 | 60.1 | 509 | 431 | -27 | 103 | 141 | 311 |
+| fast_cold | 0.526 | 0.957 | 1.488 | 33.7 | 857 | 933 | 41 | 129 | 117 | 632 |
+| fast_hot | 0.359 | 1.328 | 1.665 | 44.1 | 1228 | 981 | -215 | 182 | 133 | 829 |
 
-The bottom of the window holds at slow_cold, and the top closes at fast_hot, where the
-linearity row is missed.
+### Bias tree branches
+
+One reference feeds wide-swing cascoded outputs, one a branch. At tt every branch moves by less
+than 0.7% from 1.62 to 1.98 V (`signoff sim signoff/slota.toml op --schematic --at
+vdd=1.62,1.8,1.98`). The follower's own sink in the core is a plain mirror and moves 2.6%.
+
+| Branch | 1.62 V (uA) | 1.98 V (uA) |
+|---|---|---|
+| PMOS master | 9.034 | 9.040 |
+| VBP5 diode | 9.038 | 9.043 |
+| VBP6 diode (M6 replica) | 9.032 | 9.039 |
+| M1R replica stage | 43.05 | 43.05 |
+| M4 replica | 36.15 | 36.30 |
+| VBN3 diode | 8.984 | 9.043 |
+| shaper bias | 9.041 | 9.067 |
+| If reference | 1.443 | 1.447 |
+| VGF and VGP buffer tails | 8.605 | 8.563 |
+| follower sink line | 9.034 | 9.062 |
+
+The branches run from the 10 uA reference less the bench's 1 MOhm, about 9 uA.
 
 ## Set-up
 
@@ -121,8 +166,8 @@ failure.
 
 `make crossings` runs each bench once at the crossings of the specification's ranges that the
 locked corners leave out (`benches/crossings.toml`, outside CI) and writes the table to
-`build/crossings/table.md`. `make test` runs the pytest suite and then `signoff run` on each
-configuration in `signoff/`.
+`build/crossings/table.md`. `make test` runs the pytest suite, builds the layout and then runs
+`signoff run` on each configuration in `signoff/`. With eight cores this takes about 25 minutes.
 
 The project needs ngspice, Magic, Netgen, KLayout and OpenVAF, the SKY130 kit under `PDK_ROOT`,
 and the sign-off command `signoff`, which judges every row of the specification over the corners
@@ -137,7 +182,8 @@ error until those parts are built.
 |---|---|
 | `cells/` | csa_core, bias_tree, cr_diff, shaper_amp, shaper_fb, range_buf and the channel |
 | `benches/` | plain ngspice decks, one for each bench, with a shared fixture |
-| `slota/` | sizing, ENC, pulse, loop, linearity and settling measurements, bench runner |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design notes |
-| `tests/` | pytest tests of the measurement scripts, with their inputs in `tests/cases/` |
+| `layout/` | the klayout.db script that draws csa_core, and the script that plots it |
+| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, bench runner, crossings table |
+| `signoff/` | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
+| `doc/` | design review table, design notes and the layout picture |
+| `tests/` | pytest tests of the measurement scripts, their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
