@@ -106,15 +106,15 @@ XMS1P NB RSB PA VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=3
 XMS2N PA RSB AMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS2P PA RS AMP VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * output pole, outside the loop: Ro into Co and the 2 pF load
-* It ends the noise bandwidth near 2.4 MHz (250 ns) and 0.53 MHz (1 us), with the
+* It ends the noise bandwidth near 2.6 MHz (250 ns) and 0.58 MHz (1 us), with the
 * same ratio to the shaping time in both ranges so that the gain does not change.
 * Co sets the pole's own kT/C at OUT, so it is large.
-* Ro: 5.62 kOhm at 250 ns
-XROF AMP RMID VSS sky130_fd_pr__res_high_po w=0.35 l=5.057
-* 1 us: three more units, 25.0 kOhm in all
-XROS1 RMID NROS1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.96
-XROS2 NROS1 NROS2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.96
-XROS3 NROS2 OUT VSS sky130_fd_pr__res_high_po w=0.35 l=5.96
+* Ro: about 5.1 kOhm at 250 ns
+XROF AMP RMID VSS sky130_fd_pr__res_high_po w=0.35 l=4.585
+* 1 us: three more units, about 22.7 kOhm in all
+XROS1 RMID NROS1 VSS sky130_fd_pr__res_high_po w=0.35 l=5.404
+XROS2 NROS1 NROS2 VSS sky130_fd_pr__res_high_po w=0.35 l=5.404
+XROS3 NROS2 OUT VSS sky130_fd_pr__res_high_po w=0.35 l=5.404
 * MSO: TG, on when RS is low (fast), shorts the 1 us units; wide so that its
 * resistance stays a small part of Ro at ss, -20 C
 XMSON RMID RSB OUT VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
