@@ -325,12 +325,44 @@ ENC at 1 us with high passives, hot
    253.2 e at ff_lowvdd_hot, against the 250 e row. With high passives the 1 us range peaks at
    1337 ns and the gain falls to 4.36 mV/fC, so the parallel noise grows with the longer shaping.
    The reset holds 26.7% of the output noise power there, the bias tree 21.3% and the leakage
-   15.3%. No fix was tried here, since the cells belong to the noise work of finding C1, and the
-   case is listed in signoff/pending (make crossings).
+   15.3%. The noise work of finding C1 covers it (see "Crossings, second run").
 
 Peaking time at ff with high passives
    The 250 ns range peaks at 335.8 ns at ff_highrc_hot against 350 ns, which is met with 4% to
-   spare. It is noted because the extracted core will add capacitance at node X.
+   spare. It is noted because the extracted core will add capacitance at node X, and it did
+   (see "Peaking time centred on the spread").
+
+Peaking time centred on the spread
+   With the typical peaking time centred 4% above nominal (263.5 ns and 1043 ns at tt on the
+   extracted core), the crossing ff_highrc_hot peaked at 347.1 ns and 1394 ns, against 350 ns
+   and 1400 ns (make crossings, second run, before this change). The spread over the corners
+   and crossings is 0.78 (fast_cold) to 1.32 (ff_highrc_hot) of the tt value, so the centre that
+   leaves equal room at both ends is about 2% below nominal. Rd, Ri and Ro were shortened by 9%,
+   and the channel then peaks at 246.7 ns and 971.4 ns at tt, 192.3 ns and 752.4 ns at fast_cold,
+   and 324.5 ns and 1297 ns at ff_highrc_hot (signoff sim pulse_fast and pulse_slow, extracted
+   core).
+
+Layout
+------
+
+Magic counted the MIM twice
+   With met4 over the whole top plate of Cf, Magic's extraction added 9.2 fF between the plates
+   on top of the MIM device itself. Cf's top plate is now reached by a met4 strip over two via3
+   columns, which leaves 1.4 fF, and IN carries 23 fF of wiring in all (signoff extract,
+   csa_core).
+
+Mpz as one wide gate
+   A position of Mpz drawn as one 16.84 um gate extracts as one device and passes LVS, which
+   compares only W and L, but in ngspice it carries the current of 20 to 35 units, not 40,
+   because the kit bins it as a wide device. Each position is drawn as 40 units of 0.42 um, and
+   Magic extracts every unit (480 Mpz devices). The schematic's w=16.84 nf=40 carries 40 units'
+   current within 0.3% at the reset's bias (scratch op of one position against 40 units, with
+   the kit's continuous models).
+
+Core loop bench out of step
+   The core_loop bench wires the channel by hand, and it still had the shaper amplifier's old
+   port list after the output pole was added, so every core_pm run stopped on an ngspice error.
+   It now wires the amplifier as the channel does.
 
 Benches
 -------
