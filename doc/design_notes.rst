@@ -229,7 +229,11 @@ Bias tree noise
    noise falls as 1/(tau C), so the V1R line went to 60 pF with its time constant as long as
    start-up allows, the buffers' tails to 10 uA, the M6 line to two strings and 17 pF, the M4
    replica to four fingers at 40 uA (gain 8), and the reference devices to 20/20 um. The tree
-   then holds 2.8% and 2.9% at tt.
+   then held 2.8% and 2.9% at tt on the schematic. On the extracted core, after Rd, Ri and Ro
+   were shortened, it holds 2.89% (250 ns) and 3.01% (1 us) (local signoff run at 3f815db), so
+   the 1 us figure misses the 3% aimed at by a hundredth of a point and is listed in
+   signoff/pending. The next step would be the V1R line (its four filter resistors hold about
+   1.1% at 1 us) and the reference's flicker noise.
 
 Output pole
 -----------
@@ -330,7 +334,29 @@ ENC at 1 us with high passives, hot
 Peaking time at ff with high passives
    The 250 ns range peaks at 335.8 ns at ff_highrc_hot against 350 ns, which is met with 4% to
    spare. It is noted because the extracted core will add capacitance at node X, and it did
-   (see "Peaking time centred on the spread").
+   (see "Crossings, second and third runs
+   With the second pass in place and the core extracted, every row held at the three crossings
+   (make crossings at 848f5a1). The peaking time at ff with high passives came closest, with
+   347.1 ns and 1394 ns against 350 ns and 1400 ns, which led to the centring below. After it
+   (make crossings at 3f815db) the worst figures at the crossings are: linearity 0.57% (ff,
+   1.62 V, 85 C), ENC 143.9 e (250 ns) and 185.2 e (1 us) at ff with high passives, peaking
+   time 192.6 ns and 715.6 ns at ss with low passives and 324.5 ns and 1297 ns at ff with high
+   passives, csa_pm 72.5 deg, shaper_pm 69.4 deg, undershoot 0.36% and start-up 379.7 us. The
+   op bench (schematic core) keeps VGF 147 mV above its floor and the follower 115 mV at ss with
+   low passives. No case had to become a row.
+
+Peaking time centred on the spread").
+
+Crossings, second and third runs
+   With the second pass in place and the core extracted, every row held at the three crossings
+   (make crossings at 848f5a1). The peaking time at ff with high passives came closest, with
+   347.1 ns and 1394 ns against 350 ns and 1400 ns, which led to the centring below. After it
+   (make crossings at 3f815db) the worst figures at the crossings are: linearity 0.57% (ff,
+   1.62 V, 85 C), ENC 143.9 e (250 ns) and 185.2 e (1 us) at ff with high passives, peaking
+   time 192.6 ns and 715.6 ns at ss with low passives and 324.5 ns and 1297 ns at ff with high
+   passives, csa_pm 72.5 deg, shaper_pm 69.4 deg, undershoot 0.36% and start-up 379.7 us. The
+   op bench (schematic core) keeps VGF 147 mV above its floor and the follower 115 mV at ss with
+   low passives. No case had to become a row.
 
 Peaking time centred on the spread
    With the typical peaking time centred 4% above nominal (263.5 ns and 1043 ns at tt on the

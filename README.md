@@ -33,38 +33,44 @@ is one hand-written SPICE subcircuit in `cells/`, and `cells/slota.spice` is the
 
 Every row of the specification is met at every corner on the extracted core, except model_peak,
 which waits for the model. The figures below come from one local run of
-`signoff run signoff/slota.toml` at commit 6cb2d62 (the cells have not changed since), with the
+`signoff run signoff/slota.toml` at commit 3f815db (SIGNOFF OPEN, only model_peak open), with the
 CSA core extracted by Magic (capacitance only) and the bias tree, shaper and range decoder as
 schematics. The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| enc_250ns | at most 300 e rms | 122.9 e | 137.2 e, fast_hot | met |
-| enc_1us | at most 250 e rms | 155.4 e | 170.8 e, slow_hot | met |
-| enc_1us_stretch | at most 200 e rms at tt | 155.4 e | | met (stretch, gates nothing) |
-| tpeak_250ns | 175 to 350 ns | 263.5 ns | 205.4 ns, fast_cold; 333.2 ns, slow_hot | met |
-| tpeak_1us | 700 to 1400 ns | 1043.2 ns | 807.1 ns, fast_cold; 1320.6 ns, slow_hot | met |
-| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.073 mV/fC | | met |
-| gain | 3.75 to 6.25 mV/fC | 5.073 mV/fC | 4.361, slow_cold; 5.786, fast_cold | met |
-| linearity | at most 2% of full scale | 0.07% | 0.78%, fast_hot, 250 ns | met |
-| undershoot | at most 3% | 0.21% | 0.69%, fast_cold, 250 ns | met |
-| undershoot_mismatch | at most 3%, 20 samples at tt | 0.52% | | met |
+| enc_250ns | at most 300 e rms | 123.2 e | 138.1 e, fast_hot | met |
+| enc_1us | at most 250 e rms | 152.0 e | 167.1 e, slow_hot | met |
+| enc_1us_stretch | at most 200 e rms at tt | 152.0 e | | met (stretch, gates nothing) |
+| tpeak_250ns | 175 to 350 ns | 246.7 ns | 192.3 ns, fast_cold; 311.9 ns, slow_hot | met |
+| tpeak_1us | 700 to 1400 ns | 971.4 ns | 752.4 ns, fast_cold; 1228.9 ns, slow_hot | met |
+| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.032 mV/fC | | met |
+| gain | 3.75 to 6.25 mV/fC | 5.032 mV/fC | 4.322, slow_cold; 5.741, fast_cold | met |
+| linearity | at most 2% of full scale | 0.08% | 0.77%, fast_hot, 250 ns | met |
+| undershoot | at most 3% | 0.27% | 0.75%, fast_cold, 250 ns | met |
+| undershoot_mismatch | at most 3%, 20 samples at tt | 0.56% | | met |
 | csa_pm | at least 50 deg | 72.9 deg (0.5 pF) | 63.9 deg, slow_cold, 0.5 pF | met |
-| shaper_pm | at least 55 deg | 74.4 deg (1 us) | 65.8 deg, fast_hot, 1 us | met |
+| shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | met |
 | startup | at most 500 us | 263.6 us | 391.7 us, slow_hot | met |
 | power | at most 2 mW at tt | 1.200 mW | | met |
-| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.013% | 0.151%, slow_cold | met |
-| range_switch_excursion | at most 200 mV after a RANGE change | 12.4 mV | 25.0 mV, fast_hot | met |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.032% | 0.159%, fast_cold | met |
+| range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | met |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | met |
-| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.070, 0.231 | | met |
+| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.066, 0.217 | | met |
 | model_peak | at most 5% | | | open: no model yet |
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
 peak of a simulated 1 fC pulse. After a RANGE change OUT settles within 1 mV of its new baseline
-in 3.0 us (fast to slow, slow_cold) and 0.8 us (slow to fast), in the same run. The drawn core
-alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean, netgen LVS match
-(40 devices, 17 ports), 10945 um2, 1152 fF of wiring, and core_pm 63.9 deg at slow_cold with
-0.5 pF (local run at 848f5a1). `signoff/pending` lists what is still open.
+in at most 2.8 us (fast to slow, slow_cold) and 0.7 us (slow to fast), in the same run. The drawn
+core alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean, netgen LVS
+match (40 devices, 17 ports), 10945 um2, 1152 fF of wiring, and core_pm 63.9 deg at slow_cold
+with 0.5 pF (local run at 848f5a1; the core has not changed since). `signoff/pending` lists what
+is still open.
+
+At the crossings that the locked corners leave out (`make crossings` at 3f815db: ff at 1.62 V
+and 85 C, ss with low passives at -20 C, ff with high passives at 85 C) every row holds. The
+closest are the 1 us peaking time at ss with low passives (715.6 ns against 700 ns) and the
+1 us ENC at ff with high passives (185.2 e).
 
 ### Where the noise is
 
@@ -72,18 +78,21 @@ The noise benches print each group's share of the output noise power (same run, 
 
 | Group | 250 ns | 1 us |
 |---|---|---|
-| reset stack Mf | 21.9% | 35.9% |
-| M1 | 18.2% | 5.5% |
-| detector leakage, 1 nA | 13.4% | 34.8% |
-| Rd | 11.3% | 7.4% |
-| shaper amplifier | 10.8% | 3.3% |
-| Ri | 10.2% | 6.2% |
-| M4 with its resistors | 5.1% | 1.1% |
+| reset stack Mf | 20.8% | 35.4% |
+| M1 | 19.0% | 5.9% |
+| detector leakage, 1 nA | 12.4% | 33.7% |
+| Rd | 11.3% | 7.8% |
+| shaper amplifier | 11.4% | 3.5% |
+| Ri | 10.3% | 6.5% |
+| M4 with its resistors | 5.4% | 1.2% |
 | bias tree | 2.9% | 3.0% |
-| follower | 2.7% | 0.7% |
-| M6 | 1.9% | 0.3% |
-| pole-zero stack Mpz | 0.6% | 0.9% |
+| follower | 2.8% | 0.8% |
+| M6 | 2.1% | 0.4% |
+| pole-zero stack Mpz | 0.5% | 0.9% |
 | other (switches, output pole) | 1.2% | 0.8% |
+
+The bias tree's share at 1 us is 3.01%, a hundredth of a point over the 3% that we aim at, and
+stays listed in `signoff/pending`.
 
 ### Noise fractions of M4 and M6
 
@@ -95,9 +104,9 @@ fractions back from ngspice's per-device summary (same run, extracted core).
 | Fraction | Chosen | Measured, 250 ns, tt | Measured, 1 us, tt |
 |---|---|---|---|
 | lambda_th, M4 with its resistors | 0.45 | 0.396 | 0.396 |
-| lambda_f, M4 | 0.5 at 1 us | 0.070 | 0.231 |
-| lambda_th, M6 | | 0.167 | 0.169 |
-| lambda_f, M6 | 0.5 at most | 0.008 | 0.038 |
+| lambda_f, M4 | 0.5 at 1 us | 0.066 | 0.217 |
+| lambda_th, M6 | | 0.167 | 0.168 |
+| lambda_f, M6 | 0.5 at most | 0.008 | 0.035 |
 
 The script gives M4 192/1.15 um with 858 Ohm at tt for 0.45 and 0.5. The core takes 240/1.5 um
 and 1.1 kOhm, so that the thermal fraction stays under 0.5 at fast_hot (0.48 there, same run).
@@ -107,7 +116,7 @@ and 1.1 kOhm, so that the thermal fraction stays under 0.5 at fast_hot (0.48 the
 The op bench prints the input device's source-gate voltage a, VGF, CORE and each margin of the CSA
 window (`signoff sim signoff/slota.toml op --schematic`, schematic core, since it reads device
 parameters by name). The top margin is node B less M5's saturation voltage, as BSIM reports it,
-less CORE and a 40 fC step of 0.2 V, and reads pessimistic: linearity is 0.78% where it is
+less CORE and a 40 fC step of 0.2 V, and reads pessimistic: linearity is 0.77% where it is
 -215 mV.
 
 | Corner | a (V) | VGF (V) | CORE (V) | l (mV) | VGF above 0.1 V (mV) | CORE low (mV) | CORE top (mV) | M4 (mV) | M6 (mV) | follower (mV) |
