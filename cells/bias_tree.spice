@@ -158,7 +158,7 @@ xrfgp_8 rfg_7 VSS vgff VGFR sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as
 xcfg vgff VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * V1R to the shaper
-* The resistor's noise in the shaping band falls as 1/(tau C), so C is 60 pF and the time
+* The resistor's noise in the shaping band falls as 1/(tau C), so C is 80 pF and the time
 * constant as long as start-up allows. The NMOS units carry the line at slow_cold, where V1R is
 * low and the PMOS units are barely on.
 xrf1_1 V1R VSS V1RF V1R sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -172,6 +172,8 @@ xcf1c V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1d V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1e V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 xcf1f V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1g V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
+xcf1h V1RF VSS sky130_fd_pr__cap_mim_m3_1 w=70.5 l=70.5
 
 * cascode gate lines
 * Nodes A and B are capacitive in the shaping band, so noise on a cascode gate reaches CORE.
