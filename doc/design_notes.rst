@@ -230,10 +230,11 @@ Bias tree noise
    start-up allows, the buffers' tails to 10 uA, the M6 line to two strings and 17 pF, the M4
    replica to four fingers at 40 uA (gain 8), and the reference devices to 20/20 um. The tree
    then held 2.8% and 2.9% at tt on the schematic. On the extracted core, after Rd, Ri and Ro
-   were shortened, it holds 2.89% (250 ns) and 3.01% (1 us) (local signoff run at 3f815db), so
-   the 1 us figure misses the 3% aimed at by a hundredth of a point and is listed in
-   signoff/pending. The next step would be the V1R line (its four filter resistors hold about
-   1.1% at 1 us) and the reference's flicker noise.
+   were shortened, it held 2.89% (250 ns) and 3.01% (1 us) (local signoff run at 3f815db), so
+   the 1 us figure missed the 3% aimed at. The V1R line then went from 60 to 80 pF at the same
+   filter units, and the tree holds 2.66% and 2.80% at tt (signoff sim noise_fast and
+   noise_slow at 1d94f54, extracted core), 3.5% and 4.0% at fast_hot. Start-up at slow_cold, which
+   waits for V1RF, went from 320.6 us to 416.6 us.
 
 Output pole
 -----------

@@ -35,13 +35,16 @@ Every row of the specification is met at every corner on the extracted core, exc
 which waits for the model. The figures below come from one local run of
 `signoff run signoff/slota.toml` at commit 3f815db (SIGNOFF OPEN, only model_peak open), with the
 CSA core extracted by Magic (capacitance only) and the bias tree, shaper and range decoder as
-schematics. The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
+schematics. Commit 1d94f54 then raised the V1R line's filter capacitance from 60 to 80 pF, which
+moves only the noise and start-up figures, so the ENC, noise-share and start-up figures below
+come from `signoff sim signoff/slota.toml noise_fast noise_slow startup` at 1d94f54 (extracted core,
+every corner). The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| enc_250ns | at most 300 e rms | 123.2 e | 138.1 e, fast_hot | met |
-| enc_1us | at most 250 e rms | 152.0 e | 167.1 e, slow_hot | met |
-| enc_1us_stretch | at most 200 e rms at tt | 152.0 e | | met (stretch, gates nothing) |
+| enc_250ns | at most 300 e rms | 123.1 e | 138.0 e, fast_hot | met |
+| enc_1us | at most 250 e rms | 151.8 e | 166.9 e, slow_hot | met |
+| enc_1us_stretch | at most 200 e rms at tt | 151.8 e | | met (stretch, gates nothing) |
 | tpeak_250ns | 175 to 350 ns | 246.7 ns | 192.3 ns, fast_cold; 311.9 ns, slow_hot | met |
 | tpeak_1us | 700 to 1400 ns | 971.4 ns | 752.4 ns, fast_cold; 1228.9 ns, slow_hot | met |
 | gain_typical | 4.5 to 5.5 mV/fC at tt | 5.032 mV/fC | | met |
@@ -51,7 +54,7 @@ schematics. The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold 
 | undershoot_mismatch | at most 3%, 20 samples at tt | 0.56% | | met |
 | csa_pm | at least 50 deg | 72.9 deg (0.5 pF) | 63.9 deg, slow_cold, 0.5 pF | met |
 | shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | met |
-| startup | at most 500 us | 263.6 us | 391.7 us, slow_hot | met |
+| startup | at most 500 us | 265.8 us | 416.6 us, slow_cold | met |
 | power | at most 2 mW at tt | 1.200 mW | | met |
 | range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.032% | 0.159%, fast_cold | met |
 | range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | met |
@@ -74,25 +77,25 @@ closest are the 1 us peaking time at ss with low passives (715.6 ns against 700 
 
 ### Where the noise is
 
-The noise benches print each group's share of the output noise power (same run, tt).
+The noise benches print each group's share of the output noise power (signoff sim at 1d94f54, tt).
 
 | Group | 250 ns | 1 us |
 |---|---|---|
-| reset stack Mf | 20.8% | 35.4% |
-| M1 | 19.0% | 5.9% |
-| detector leakage, 1 nA | 12.4% | 33.7% |
+| reset stack Mf | 20.9% | 35.5% |
+| M1 | 19.0% | 6.0% |
+| detector leakage, 1 nA | 12.4% | 33.8% |
 | Rd | 11.3% | 7.8% |
 | shaper amplifier | 11.4% | 3.5% |
-| Ri | 10.3% | 6.5% |
+| Ri | 10.3% | 6.6% |
 | M4 with its resistors | 5.4% | 1.2% |
-| bias tree | 2.9% | 3.0% |
+| bias tree | 2.7% | 2.8% |
 | follower | 2.8% | 0.8% |
 | M6 | 2.1% | 0.4% |
 | pole-zero stack Mpz | 0.5% | 0.9% |
-| other (switches, output pole) | 1.2% | 0.8% |
+| other (switches, output pole) | 1.1% | 0.8% |
 
-The bias tree's share at 1 us is 3.01%, a hundredth of a point over the 3% that we aim at, and
-stays listed in `signoff/pending`.
+The bias tree's share grows toward the fast corners, to 3.5% (250 ns) and 4.0% (1 us) at
+fast_hot, where the rest of the channel is quieter.
 
 ### Noise fractions of M4 and M6
 
