@@ -73,6 +73,18 @@ crossings: $(VENV)/ready
 	  $(addprefix --figure ,$(CROSSING_FIGURES)) > build/crossings/table.md; \
 	status=$$?; cat build/crossings/table.md; exit $$status
 
+# the drawn core signed off alone, extracted, and simulated in the channel
+# signoff run exits 0 on SIGNOFF OPEN, so its last line must say SIGNOFF PASS.
+pex: $(VENV)/ready layout
+	@mkdir -p build/pex
+	signoff run signoff/csa_core.toml -j 2 | tee build/pex/signoff.log
+	@tail -n 1 build/pex/signoff.log | grep -q '^SIGNOFF PASS'
+	signoff extract signoff/csa_core.toml csa_core
+	@echo "make tran VIEW=extracted: $(CORNER), $(VDD) V, $(TEMP) C, $(RANGE) range, $(Q)C"
+	@$(MAKE) --no-print-directory tran VIEW=extracted
+	@echo "make noise VIEW=extracted: $(CORNER), $(VDD) V, $(TEMP) C, $(RANGE) range"
+	@$(MAKE) --no-print-directory noise VIEW=extracted
+
 # parts not built yet, listed in signoff/pending
 model rate linearity datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
