@@ -85,8 +85,17 @@ pex: $(VENV)/ready layout
 	@echo "make noise VIEW=extracted: $(CORNER), $(VDD) V, $(TEMP) C, $(RANGE) range"
 	@$(MAKE) --no-print-directory noise VIEW=extracted
 
+# the Verilog-A model fitted to block runs on the extracted core; CORNER is a sign-off corner or a
+# process, and VDD and TEMP override it only when given
+MODEL_ARGS := --corner $(CORNER) $(if $(filter command line environment,$(origin VDD)),--vdd $(VDD)) \
+	$(if $(filter command line environment,$(origin TEMP)),--temp $(TEMP))
+
+model: $(VENV)/ready layout
+	signoff extract signoff/csa_core.toml csa_core
+	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.model fit $(MODEL_ARGS)
+
 # parts not built yet, listed in signoff/pending
-model rate linearity datasheet:
+rate linearity datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -4,7 +4,7 @@
 module slota_va(in, out, range, iref, vdd, vss, core);
     inout in, out, range, iref, vdd, vss, core;
     electrical in, out, range, iref, vdd, vss, core;
-    electrical charge, fast, slow, limited, x, amp, pole;
+    electrical charge, fast, slow, limited, copy, x, amp, pole;
 
     // input
     parameter real vin = 1.25 from (0:inf);       // IN's operating point, V
@@ -20,6 +20,7 @@ module slota_va(in, out, range, iref, vdd, vss, core);
     parameter real gain_fol = 0.85 from (0:inf);      // follower, FOL over CORE
     parameter real core_dc = 1.3;                     // CORE with no charge, V
     parameter real residue = 0.0 from (-1:1);         // reset decay left after the pole-zero
+    parameter real tau_copy = 100e-9 from (0:inf);    // lag of the pole-zero's copy of the reset current
 
     // shaper, per range
     parameter real tau_d_fast = 113e-9 from (0:inf);
@@ -64,9 +65,11 @@ module slota_va(in, out, range, iref, vdd, vss, core);
         // soft limit at the top of the window
         I(limited) <+ V(limited) - vcore / pow(1 + pow(max(vcore, 0) / vtop, 4), 0.25);
 
-        // CR with the pole-zero current: tau_d dvx/dt + vx = tau_d (G dv/dt + (1 - r) G v / tau_reset)
+        // CR with the pole-zero current: tau_d dvx/dt + vx = tau_d (G dv/dt + (1 - r) G v' / tau_reset),
+        // v' being CORE through the copy's lag
+        I(copy) <+ ddt(tau_copy * V(copy)) + V(copy) - V(limited);
         I(x) <+ ddt(tau_d * V(x)) + V(x) - tau_d * gain_fol * ddt(V(limited))
-                - tau_d * (1 - residue) * gain_fol * V(limited) / tau_reset;
+                - tau_d * (1 - residue) * gain_fol * V(copy) / tau_reset;
 
         // inverting integrator and output pole
         I(amp) <+ ddt(tau_i * V(amp)) + V(amp) + gain_shaper * V(x);
