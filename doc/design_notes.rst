@@ -407,3 +407,48 @@ Breakpoints of the RANGE source
    changed the transient's breakpoints, and the 20 fC gain of pulse_fast at tt moved from
    5.1103 to 5.1115 mV/fC. The fixture now keeps the original source (no delay and equal levels)
    unless a bench sets range_flips, and pulse_fast gives 5.1103 mV/fC again.
+
+Third pass: the model
+=====================
+
+The Verilog-A model (model/slota.va) is fitted by slota.model from two block runs at the same
+corner, the charge amplifier (extracted core) on its bias tree and the shaper in both ranges.
+The model bench then compares the model's 20 fC peak with the channel's. The figures below are
+from ``signoff sim signoff/slota.toml model`` at each corner and from ``make model`` at tt.
+
+Shaper amplifier at a rail in the shaper run
+   The first shaper run placed the bias tree alone beside the shaper. V1R then sat at 0 V,
+   because the core's folded replica sets it, and the shaper amplifier's output stayed at the
+   rail. The shaper run now takes the reference, FOL's level and the pole-zero's standing current
+   from the charge amplifier run, as ideal sources.
+
+Local minimum in the shaper fit
+   A least-squares fit started from one guess ended at a gain of 2e7 and a differentiator of
+   27 fs in the 250 ns range. The fit now starts from three guesses around half the measured
+   peaking time and keeps the best. The response fixes the three poles and the product of the
+   gain and tau_d, but not which pole is the differentiator's, so the fit names the slowest
+   tau_d and the fastest the output pole.
+
+Derivative of an expression in OpenVAF
+   With the soft-limited CORE written as a real variable and its derivative taken as
+   ``ddt(limited)``, the output pole's node ran to -1e6 V at the pulse and then decayed from
+   1.4e4 V, while the nodes before it were right (scratch deck of the model alone with a
+   detector and a 20 fC pulse). The limited CORE is now an internal node, and every ddt() in the
+   model acts on a node voltage.
+
+Pole-zero copy without a lag
+   The first model copied the reset's current into X at once. Its 20 fC peak at tt was 4.5%
+   high at 250 ns and 8.2% high at 1 us (make model with the channel comparison, scratch
+   option). The charge that reached X in the amplifier run showed why: the copy from Mpz lags
+   the reset's current by about 0.6 us, so over the first microsecond the real X charge stays
+   flat at 81 mV while the model's rose to 87 mV. The model now passes the copy through its
+   own pole (tau_copy), fitted to the X charge. The errors fell to 2.7% and 3.1%.
+
+Pole-zero fit weighted by the tail
+   Fitting the follower gain, the residue and the copy's lag together over the whole 38 us of
+   the amplifier run gave weight to the tail, where the shapers see little. The peak errors at
+   tt became -2.1% and +1.8%, and the lag went to 16 ps. The fit now uses an even 5 ns grid over
+   the first 10 us. With it the model bench gives 0.17% (250 ns) and 1.49% (1 us) at tt, and at
+   most 2.24% (fast_cold, 1 us) over the five corners. The rest of the error, about 1.4% in the
+   1 us range, comes from the blocks being fitted apart: in the channel X moves with the signal,
+   and FOL's step is about 1% smaller than in the amplifier run, where X is held.

@@ -275,10 +275,14 @@ def fit_shaper(time, out, *, start: float, step: float, rise: float = 1e-9) -> S
         result = optimize.least_squares(residual, guess, max_nfev=400)
         if best is None or result.cost < best.cost:
             best = result
-    gain, td, ti, to = np.exp(best.x)
-    if to > ti:
-        ti, to = to, ti  # the two poles are interchangeable; the integrator is the slower
+    gain, *poles = np.exp(best.x)
     gain *= peak / float(shaper(best.x).min())
+
+    # The response fixes the three poles and the product of gain and tau_d, not which pole is the
+    # differentiator's, so the slowest is named tau_d and the fastest the output pole.
+    product = gain * poles[0]
+    td, ti, to = sorted(poles, reverse=True)
+    gain = product / td
     return ShaperFit(tau_d=float(td), tau_i=float(ti), tau_o=float(to), gain=float(gain),
                      baseline=baseline, peak=peak, t_peak=t_peak,
                      rms=float(np.sqrt(np.mean(best.fun ** 2))))
