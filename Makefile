@@ -85,8 +85,25 @@ pex: $(VENV)/ready layout
 	@echo "make noise VIEW=extracted: $(CORNER), $(VDD) V, $(TEMP) C, $(RANGE) range"
 	@$(MAKE) --no-print-directory noise VIEW=extracted
 
+# datasheet records and plots; the sweeps run at most two simulations at once
+.PHONY: enc-cdet pulses record-signoff
+
+enc-cdet: $(VENV)/ready layout
+	$(PY) -m slota.enc_cdet
+
+pulses: $(VENV)/ready layout
+	$(PY) -m slota.pulses
+
+# the figures of the last whole signoff run of the channel, with its commit and verdict
+record-signoff: $(VENV)/ready
+	$(PY) -m slota.datasheet record-signoff
+
+# from the committed records only
+datasheet: $(VENV)/ready
+	$(PY) -m slota.datasheet build
+
 # parts not built yet, listed in signoff/pending
-model rate linearity datasheet:
+model rate linearity:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

@@ -182,3 +182,74 @@ def write_record(path: str | Path, comments: Sequence[str], columns: Sequence[st
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(text, encoding="utf-8")
     return path
+
+
+# sign-off folders
+
+SIGNOFF_COLUMNS = ("row", "where", "value", "unit", "netlist")
+
+
+@dataclass(frozen=True)
+class Where:
+    """A 'where' field of signoff's values.csv: 'tt', 'tt cdet=0.5p', 'tt range_slow=0 sample 3'."""
+
+    corner: str
+    params: tuple[tuple[str, str], ...] = ()
+    sample: int | None = None
+
+    def param(self, name: str) -> str | None:
+        return dict(self.params).get(name)
+
+
+def parse_where(text: str, path: str = "values.csv") -> Where:
+    words = text.split()
+    if not words or "=" in words[0]:
+        raise RecordError(f"{path}: where {text!r} does not start with a corner")
+    params, sample, rest = [], None, words[1:]
+    while rest:
+        word = rest.pop(0)
+        if word == "sample" and rest and rest[0].isdigit():
+            sample = int(rest.pop(0))
+        elif word.count("=") == 1 and all(word.split("=")):
+            params.append(tuple(word.split("=")))
+        else:
+            raise RecordError(f"{path}: where {text!r}: cannot read {word!r}")
+    return Where(words[0], tuple(params), sample)
+
+
+def read_signoff_values(path: str | Path) -> list[dict]:
+    """Rows of a signoff values.csv, with 'value' as a float and 'where' parsed into 'at'."""
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such file; no signoff run has left it") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise RecordError(f"{path}: cannot read ({getattr(error, 'strerror', None) or error})") from None
+    table = list(csv.reader(io.StringIO(text)))
+    if not table or tuple(table[0]) != SIGNOFF_COLUMNS:
+        raise RecordError(f"{path}: line 1: expected the header {','.join(SIGNOFF_COLUMNS)}")
+    rows = []
+    for number, cells in enumerate(table[1:], 2):
+        if len(cells) != len(SIGNOFF_COLUMNS):
+            raise RecordError(f"{path}: line {number}: {len(cells)} fields, expected 5")
+        row = dict(zip(SIGNOFF_COLUMNS, cells))
+        try:
+            row["value"] = _number(row["value"])
+        except ValueError:
+            raise RecordError(f"{path}: line {number}: value {row['value']!r} is not a finite number") from None
+        if not row["row"]:
+            raise RecordError(f"{path}: line {number}: no row name")
+        row["at"] = parse_where(row["where"], f"{path}: line {number}")
+        rows.append(row)
+    return rows
+
+
+def core_view_of_run(folder: str | Path, cell: str = "csa_core") -> str:
+    """'extracted' or 'schematic': the view of ``cell`` in a signoff run folder's netlists."""
+    from slota import view
+
+    netlists = Path(folder) / "netlists"
+    plain, schematic = netlists / f"{cell}.spice", netlists / f"{cell}.schematic.spice"
+    if plain.is_file() == schematic.is_file():
+        raise RecordError(f"{netlists}: expected exactly one of {plain.name} and {schematic.name}")
+    return view.netlist_view(plain if plain.is_file() else schematic, cell, "run netlist")
