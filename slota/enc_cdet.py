@@ -90,8 +90,6 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m slota.enc_cdet", description=__doc__)
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "enc_cdet",
                         help="folder for the signoff sim sweeps")
-    parser.add_argument("--reuse", action="store_true",
-                        help="read the sweeps already in --runs instead of simulating")
     parser.add_argument("--record", type=Path, default=ROOT / "doc" / "records" / "enc_cdet.csv")
     parser.add_argument("--plot", type=Path, default=ROOT / "doc" / "enc_cdet.png")
     parser.add_argument("-j", "--jobs", type=int, default=2)
@@ -103,8 +101,7 @@ def main(argv=None) -> int:
     try:
         for key, (bench, row_name, _) in RANGES.items():
             folder = args.runs / bench
-            if not args.reuse:
-                signoff_sim(CONFIG, [bench], folder, CORNER, at, args.jobs)
+            signoff_sim(CONFIG, [bench], folder, CORNER, at, args.jobs)
             enc, core_view = collect(folder, bench, row_name, CAPACITANCES_PF)
             views.add(core_view)
             rows += [{"range": key, "cdet_pf": c, "enc_e": value, "view": core_view}
