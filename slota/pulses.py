@@ -14,7 +14,7 @@ from slota.waveform import InputError, read_table
 
 CORNERS = ("tt", "slow_hot", "fast_cold")
 RANGES = {"fast": ("pulse_fast", "250 ns"), "slow": ("pulse_slow", "1 us")}
-COLUMNS = ("corner", "range", "peak_mv", "tpeak_ns", "gain_mv_fc", "view")
+COLUMNS = ("corner", "range", "peak_mv", "tpeak_ns", "gain_mv_fc", "baseline_v", "view")
 
 
 def post_settings(bench_name: str) -> tuple[float, float]:
@@ -84,7 +84,7 @@ def main(argv=None) -> int:
                     raise RecordError(f"{bench_name} at {corner}: OUT never falls from its baseline")
                 rows.append({"corner": corner, "range": key, "peak_mv": measured.peak_mv,
                              "tpeak_ns": measured.tpeak_ns, "gain_mv_fc": measured.gain_mv_fc,
-                             "view": core_view})
+                             "baseline_v": measured.baseline, "view": core_view})
                 after = time >= start - 0.1e-6
                 traces[key, corner] = ((time[after] - start) * 1e6,
                                        (out[after] - measured.baseline) * 1e3)
