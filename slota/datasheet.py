@@ -1,0 +1,671 @@
+"""The SLOTA datasheet from the committed records, and the record of the last whole sign-off run."""
+
+from __future__ import annotations
+
+import argparse
+import hashlib
+import json
+import os
+import re
+import statistics
+import struct
+import subprocess
+import sys
+import tomllib
+from datetime import datetime, timezone
+from pathlib import Path
+
+from slota import enc_cdet, pulses
+from slota.records import (ROOT, RecordError, core_view_of_run, parse_where, provenance,
+                           read_record, read_signoff_values, write_record)
+
+RECORDS = ROOT / "doc" / "records"
+DOC = ROOT / "doc"
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "slota"
+SIGNOFF_COLUMNS = ("row", "where", "value", "unit", "netlist", "view")
+RUN_LINE = re.compile(r"run: signoff run (\S+) at commit ([0-9a-f]{7,40}), (\S+); verdict (SIGNOFF \w+)$")
+
+# columns and numeric columns of each record that the datasheet reads
+RECORD_FORMATS = {
+    "signoff_slota.csv": (SIGNOFF_COLUMNS, ("value",)),
+    "enc_cdet.csv": (enc_cdet.COLUMNS, ("cdet_pf", "enc_e")),
+    "pulse.csv": (pulses.COLUMNS, ("peak_mv", "tpeak_ns", "gain_mv_fc", "baseline_v")),
+    "rate.csv": (("range", "rate_cps", "pulses", "peak_shift_pct", "lost_pct"),
+                 ("rate_cps", "pulses", "peak_shift_pct", "lost_pct")),
+    "linearity.csv": (("corner", "range", "charge_fc", "model_peak_mv"), ("charge_fc", "model_peak_mv")),
+    "linearity_summary.csv": (("corner", "range", "model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct"),
+                              ("model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct")),
+    "model_fit.csv": (("corner", "parameter", "value", "unit", "view"), ("value",)),
+}
+PLOTS = ("block_diagram.png", "pulse.png", "enc_cdet.png", "linearity.png", "rate.png",
+         "csa_core_layout.png")
+PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
+
+# figures that the whole run prints without a row of their own
+EXTRA_FIGURES = {"range_switch": {"settle_fast_to_slow_us": "us", "settle_slow_to_fast_us": "us"}}
+
+RANGE_NAMES = {"fast": "250 ns", "slow": "1 us", "0": "250 ns", "1": "1 us"}
+VIEW_NAMES = {"extracted": "extracted core", "schematic": "schematic", "model": "model"}
+
+PINS = (
+    ("IN", "input", "DC level set by the CSA, one source-gate voltage of M1 below VDD",
+     "Detector anode. The detector's electrons leave through this pin."),
+    ("OUT", "output", "baseline near V1R, falling by about 5 mV/fC",
+     "Shaper output, designed for 2 pF of load (the next stage and its routing)."),
+    ("RANGE", "input", "CMOS, 0 or VDD",
+     "Peaking time: 0 selects 250 ns, 1 selects 1 us. Static during a measurement."),
+    ("IREF", "input", "10 uA pushed into the pin",
+     "Bias reference for the whole channel."),
+    ("VDD", "supply", "1.62 to 1.98 V", "Supply."),
+    ("VSS", "supply", "0 V", "Ground and substrate."),
+)
+
+# parameter, row, parameters of the point, conditions, digits
+CHARACTERISTICS = (
+    ("ENC", "enc_250ns", {}, "250 ns, 1 pF detector with 1 nA leakage", 1),
+    ("ENC", "enc_1us", {}, "1 us, 1 pF detector with 1 nA leakage", 1),
+    ("Peaking time", "tpeak_250ns", {}, "250 ns", 1),
+    ("Peaking time", "tpeak_1us", {}, "1 us", 0),
+    ("Conversion gain", "gain", {}, "250 ns, 20 fC", 3),
+    ("Peak deviation from the best-fit line", "linearity", {"range_slow": "0"},
+     "250 ns, 0.5 to 40 fC, of 40 fC full scale", 2),
+    ("Peak deviation from the best-fit line", "linearity", {"range_slow": "1"},
+     "1 us, 0.5 to 40 fC, of 40 fC full scale", 2),
+    ("Undershoot after 40 fC", "undershoot", {"range_slow": "0"}, "250 ns", 2),
+    ("Undershoot after 40 fC", "undershoot", {"range_slow": "1"}, "1 us", 2),
+    ("Undershoot after 40 fC", "undershoot_mismatch", {"range_slow": "0"},
+     "250 ns, mismatch run at tt", 2),
+    ("Undershoot after 40 fC", "undershoot_mismatch", {"range_slow": "1"},
+     "1 us, mismatch run at tt", 2),
+    ("CSA loop phase margin", "csa_pm", {"cdet": "0.5p"}, "0.5 pF detector", 1),
+    ("CSA loop phase margin", "csa_pm", {"cdet": "2p"}, "2 pF detector", 1),
+    ("Shaper amplifier phase margin", "shaper_pm", {"range_slow": "0"}, "250 ns", 1),
+    ("Shaper amplifier phase margin", "shaper_pm", {"range_slow": "1"}, "1 us", 1),
+    ("Power", "power", {}, "1.8 V, 27 C, idle, reference included", 3),
+    ("Start-up time", "startup", {}, "from the end of a 10 us supply ramp", 0),
+    ("OUT settling after a RANGE change", "range_switch.settle_fast_to_slow_us", {},
+     "250 ns to 1 us, within 1 mV of the new baseline", 2),
+    ("OUT settling after a RANGE change", "range_switch.settle_slow_to_fast_us", {},
+     "1 us to 250 ns, within 1 mV of the new baseline", 2),
+    ("Peak error after a RANGE change", "range_switch_peak", {}, "20 fC, 20 us after the change", 3),
+    ("OUT excursion after a RANGE change", "range_switch_excursion", {}, "", 1),
+    ("Model 20 fC peak against the transistors", "model_peak", {"range_slow": "0"}, "250 ns", 2),
+    ("Model 20 fC peak against the transistors", "model_peak", {"range_slow": "1"}, "1 us", 2),
+)
+
+
+class DatasheetError(Exception):
+    """One or more records or plots are missing or cannot be read."""
+
+
+# record of the last whole sign-off run
+
+def _git(*args: str) -> str:
+    done = subprocess.run(["git", *args], cwd=ROOT, capture_output=True)
+    if done.returncode != 0:
+        raise RecordError(f"git {' '.join(args)}: {done.stderr.decode(errors='replace').strip()}")
+    return done.stdout.decode(errors="replace")
+
+
+def run_commit(inputs: dict[str, str], run_time: float, history: int = 300) -> str:
+    """The newest commit, no later than the run, whose files match the run's inputs.
+
+    report.json lists the cells and decks with their SHA-256. Files under build/ are made from
+    the sources and are not compared.
+    """
+    wanted = {os.path.normpath(path): digest for path, digest in inputs.items()
+              if not os.path.normpath(path).startswith("build" + os.sep)}
+    if not wanted:
+        raise RecordError("report.json lists no source inputs, so the run's commit cannot be found")
+    blob_digests: dict[str, str] = {}
+    for line in _git("log", f"-{history}", "--format=%H %ct", "HEAD").splitlines():
+        commit, stamp = line.split()
+        if int(stamp) > run_time:
+            continue
+        tree = {}
+        for entry in _git("ls-tree", "-r", commit, "--", *sorted(wanted)).splitlines():
+            meta, path = entry.split("\t", 1)
+            tree[path] = meta.split()[2]
+        if set(tree) != set(wanted):
+            continue
+        for path, blob in tree.items():
+            if blob not in blob_digests:
+                blob_digests[blob] = hashlib.sha256(
+                    subprocess.run(["git", "cat-file", "blob", blob], cwd=ROOT,
+                                   capture_output=True, check=True).stdout).hexdigest()
+        if all(blob_digests[tree[path]] == digest for path, digest in wanted.items()):
+            return commit[:7]
+    raise RecordError("no commit made before the run holds the cells and benches that it "
+                      "simulated, so it was run with uncommitted changes and is not recorded")
+
+
+def post_figures(path: Path) -> dict[str, float]:
+    figures = {}
+    try:
+        text = path.read_text(encoding="utf-8")
+    except OSError:
+        raise RecordError(f"{path}: no such file; the run left no figures for it") from None
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                figures[match[1]] = float(match[2])
+            except ValueError:
+                raise RecordError(f"{path}: figure {match[1]} is {match[2]!r}") from None
+    return figures
+
+
+def record_signoff(run: Path, record: Path) -> list[dict]:
+    report_path = run / "report.json"
+    try:
+        report = json.loads(report_path.read_text(encoding="utf-8"))
+    except FileNotFoundError:
+        raise RecordError(f"{report_path}: no such file; no whole signoff run of the channel "
+                          "has finished here") from None
+    except (OSError, ValueError) as error:
+        raise RecordError(f"{report_path}: cannot read ({error})") from None
+    verdict = report.get("verdict")
+    if report.get("name") != "slota":
+        raise RecordError(f"{report_path}: a run of {report.get('name')!r}, not of slota")
+    if verdict not in ("PASS", "OPEN", "FAIL") or report.get("not_run") or report.get("early"):
+        raise RecordError(f"{report_path}: verdict {verdict} with {report.get('not_run') or 'nothing'} "
+                          "left out; only a whole run is recorded")
+    run_time = report_path.stat().st_mtime
+    commit = run_commit(report.get("inputs", {}), run_time)
+    core_view = core_view_of_run(run)
+
+    values = read_signoff_values(run / "spec" / "values.csv")
+    if not values:
+        raise RecordError(f"{run / 'spec' / 'values.csv'}: no rows")
+    rows = [{"row": value["row"], "where": value["where"], "value": value["value"],
+             "unit": value["unit"] or "-", "netlist": value["netlist"],
+             "view": "model" if value["row"].startswith("model") else core_view}
+            for value in values]
+
+    for bench, wanted in EXTRA_FIGURES.items():
+        judged = {value["where"]: value["netlist"] for value in values
+                  if value["row"].startswith(bench)}
+        if not judged:
+            raise RecordError(f"{run}: values.csv holds no row of bench {bench}")
+        for where, netlist in judged.items():
+            point = run / "spec" / bench / where.replace(" ", "_").replace("=", "_")
+            figures = post_figures(point / "post.log")
+            for name, unit in wanted.items():
+                if name not in figures:
+                    raise RecordError(f"{point / 'post.log'}: no figure {name}")
+                rows.append({"row": f"{bench}.{name}", "where": where, "value": figures[name],
+                             "unit": unit, "netlist": netlist, "view": core_view})
+
+    when = datetime.fromtimestamp(run_time, timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
+    comments = [
+        provenance("record-signoff", "slota.datasheet"),
+        f"run: signoff run signoff/slota.toml at commit {commit}, {when}; verdict SIGNOFF {verdict}",
+        f"csa_core {core_view}, the other blocks schematic; netlist is signoff's own column; "
+        "a row named BENCH.FIGURE is a figure that the run printed without a row of its own",
+        "the commit is the newest one before the run whose cells and decks match the inputs "
+        "listed in the run's report.json",
+    ]
+    write_record(record, comments, SIGNOFF_COLUMNS, rows)
+    return rows
+
+
+# block diagram
+
+def draw_block_diagram(path: Path) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.patches import FancyArrowPatch, FancyBboxPatch
+
+    figure, axes = plt.subplots(figsize=(9.0, 3.9), dpi=100)
+    axes.set_xlim(0, 100)
+    axes.set_ylim(0, 44)
+    axes.axis("off")
+
+    def box(x, y, width, height, title, lines=(), color="#dbe8f5"):
+        axes.add_patch(FancyBboxPatch((x, y), width, height, boxstyle="round,pad=0.4",
+                                      facecolor=color, edgecolor="0.2", linewidth=0.9))
+        axes.text(x + width / 2, y + height - 1.6, title, ha="center", va="top", fontsize=8.5,
+                  weight="bold")
+        for number, line in enumerate(lines):
+            axes.text(x + width / 2, y + height - 5.0 - 2.6 * number, line, ha="center", va="top",
+                      fontsize=6.8)
+
+    def arrow(start, end, label=None, offset=(0, 1.0), style="-|>", dashed=False):
+        axes.add_patch(FancyArrowPatch(start, end, arrowstyle=style, mutation_scale=9,
+                                       linewidth=0.9, color="0.15",
+                                       linestyle="--" if dashed else "-"))
+        if label:
+            axes.text((start[0] + end[0]) / 2 + offset[0], (start[1] + end[1]) / 2 + offset[1],
+                      label, ha="center", va="bottom", fontsize=6.8)
+
+    def pin(x, y, name):
+        axes.plot([x], [y], marker="o", markersize=5, markerfacecolor="white",
+                  markeredgecolor="0.1", zorder=3)
+        axes.text(x, y + 1.4, name, fontsize=8, weight="bold", ha="center", va="bottom")
+
+    box(0.5, 21, 11, 17, "Detector", ("CZT pixel", "1 pF", "1 nA leakage", "electrons"),
+        color="#eeeeee")
+    box(19, 17, 21, 23, "CSA core", ("M1 lvt, folded cascode", "Cf 200 fF",
+                                     "reset Mf (gate VGF)", "pole-zero Mpz (gate VGP)",
+                                     "source follower"))
+    box(44.5, 24, 15, 13, "CR differentiator", ("Cd", "Rd segments"))
+    box(64, 22, 16, 17, "Shaper amplifier", ("two-stage Miller", "feedback Ri || Ci",
+                                             "+ input at V1R"))
+    box(85, 24, 11.5, 13, "Output pole", ("Ro segments", "Co"))
+    box(19, 2, 21, 9, "Bias tree", ("cascoded mirrors", "filtered gate lines"))
+    box(64, 2, 16, 9, "RANGE decoder", ("two inverters",))
+
+    pin(15.5, 31, "IN")
+    arrow((12, 31), (15.1, 31))
+    arrow((15.9, 31), (18.6, 31))
+    arrow((40.4, 31), (44.1, 31), "FOL")
+    arrow((60.3, 31), (63.6, 31), "SUM")
+    arrow((80.4, 31), (84.6, 31), "AMP")
+    pin(98.5, 19, "OUT")
+    arrow((91, 23.6), (98.1, 19.3))
+
+    pin(12, 6.5, "IREF")
+    arrow((12.4, 6.5), (18.6, 6.5))
+    arrow((29.5, 11.4), (29.5, 16.6), "VGF, VGP, cascode gates", offset=(-0.6, -1.0))
+    arrow((40.4, 9), (66, 21.6))
+    axes.text(44.5, 14.5, "V1R, shaper bias", fontsize=6.8, ha="center")
+    pin(96, 6.5, "RANGE")
+    arrow((95.6, 6.5), (80.4, 6.5))
+    arrow((68, 11.4), (53, 23.6), dashed=True)
+    arrow((72, 11.4), (72, 21.6), dashed=True)
+    arrow((76, 11.4), (90, 23.6), dashed=True)
+    axes.text(82.5, 13.5, "transmission gates", fontsize=6.8, ha="left")
+
+    figure.text(0.01, 0.01, "SLOTA channel, drawn by python -m slota.datasheet", fontsize=6,
+                color="0.35")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+
+
+# reading what the datasheet needs
+
+def check_png(path: Path) -> tuple[int, int]:
+    try:
+        head = path.read_bytes()[:24]
+    except FileNotFoundError:
+        raise RecordError(f"{path}: no such plot") from None
+    except OSError as error:
+        raise RecordError(f"{path}: cannot read ({error.strerror})") from None
+    if len(head) < 24 or not head.startswith(PNG_MAGIC) or head[12:16] != b"IHDR":
+        raise RecordError(f"{path}: not a PNG file")
+    width, height = struct.unpack(">II", head[16:24])
+    if not (width and height):
+        raise RecordError(f"{path}: PNG of {width} by {height} pixels")
+    return width, height
+
+
+def subckt_pins(netlist: Path, cell: str = "slota") -> tuple[str, ...]:
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise RecordError(f"{netlist}: cannot read ({error.strerror})") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            return tuple(word.upper() for word in words[2:])
+    raise RecordError(f"{netlist}: no .subckt {cell}")
+
+
+def load(records: Path, doc: Path) -> tuple[dict, dict]:
+    """Every record and plot, or a DatasheetError naming each one that fails."""
+    found, problems = {}, []
+    for name, (columns, numeric) in RECORD_FORMATS.items():
+        try:
+            found[name] = read_record(records / name, columns, numeric)
+        except RecordError as error:
+            problems.append(str(error))
+    sizes = {}
+    for name in PLOTS:
+        try:
+            sizes[name] = check_png(doc / name)
+        except RecordError as error:
+            problems.append(str(error))
+    if "signoff_slota.csv" in found:
+        record = found["signoff_slota.csv"]
+        if len(record.comments) < 2 or not RUN_LINE.match(record.comments[1]):
+            problems.append(f"{record.path}: line 2 does not name the run "
+                            "('run: signoff run CONFIG at commit C, DATE; verdict SIGNOFF V')")
+        for number, row in enumerate(record.rows, len(record.comments) + 2):
+            try:
+                row["at"] = parse_where(row["where"], f"{record.path}: line {number}")
+            except RecordError as error:
+                problems.append(str(error))
+    for name, column in (("enc_cdet.csv", "range"), ("pulse.csv", "range"), ("rate.csv", "range"),
+                         ("linearity.csv", "range"), ("linearity_summary.csv", "range")):
+        if name in found:
+            odd = sorted({row[column] for row in found[name].rows} - {"fast", "slow"})
+            if odd:
+                problems.append(f"{found[name].path}: range {', '.join(odd)} is neither fast nor slow")
+    if problems:
+        raise DatasheetError("\n".join(problems))
+    return found, sizes
+
+
+def spec_limits() -> dict[str, str]:
+    limits = {}
+    for name in ("slota.limits.toml", "slota.toml"):
+        path = ROOT / "signoff" / name
+        try:
+            table = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: cannot read ({error})") from None
+        for row in table.get("spec", []):
+            low, high = row.get("min"), row.get("max")
+            words = (f"{low:g} to {high:g}" if low is not None and high is not None
+                     else f"at least {low:g}" if low is not None
+                     else f"at most {high:g}" if high is not None else "")
+            limits[row["name"]] = words + (" (stretch)" if row.get("stretch") else "")
+    return limits
+
+
+def corners_table() -> list[str]:
+    path = ROOT / "signoff" / "slota.limits.toml"
+    corners = tomllib.loads(path.read_text()).get("corner", [])
+    lines = ["| Corner | Process | VDD (V) | Temperature (C) | Resistors and capacitors |",
+             "|---|---|---|---|---|"]
+    for corner in corners:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} | "
+                     f"{corner['temp']:g} | {passives} |")
+    return lines
+
+
+# the datasheet
+
+def number(value: float, digits: int) -> str:
+    return f"{value:.{digits}f}"
+
+
+def source(*records) -> str:
+    return " ".join(f"Record {Path(record.path).name}: {record.generator}." for record in records)
+
+
+def characteristics(signoff, limits: dict[str, str]) -> tuple[list[str], list[str]]:
+    lines = ["| Parameter | Conditions | Min | Typ (tt) | Max | Unit | Specified | View |",
+             "|---|---|---|---|---|---|---|---|"]
+    unmeasured = []
+    for parameter, row_name, params, conditions, digits in CHARACTERISTICS:
+        rows = [row for row in signoff.rows if row["row"] == row_name
+                and all(row["at"].param(key) == value for key, value in params.items())]
+        limit = limits.get(row_name, "")
+        if not rows:
+            unmeasured.append(f"{parameter} ({conditions})")
+            lines.append(f"| {parameter} | {conditions} | | | | | {limit} | not measured in this run |")
+            continue
+        unit = rows[0]["unit"] if rows[0]["unit"] != "-" else ""
+        view = ", ".join(sorted({VIEW_NAMES.get(row["view"], row["view"]) for row in rows}))
+        samples = [row for row in rows if row["at"].sample is not None]
+        if samples:
+            values = [row["value"] for row in samples]
+            low, high = min(values), max(values)
+            typical = number(statistics.mean(values), digits) + " (mean)"
+            conditions = f"{conditions}, {len(values)} sample{'s' * (len(values) != 1)}"
+            low_text, high_text = number(low, digits), number(high, digits)
+        else:
+            by_corner = {row["at"].corner: row["value"] for row in rows}
+            typical = number(by_corner["tt"], digits) if "tt" in by_corner else ""
+            if len(by_corner) > 1:
+                low_corner = min(by_corner, key=by_corner.get)
+                high_corner = max(by_corner, key=by_corner.get)
+                low_text = f"{number(by_corner[low_corner], digits)} ({low_corner})"
+                high_text = f"{number(by_corner[high_corner], digits)} ({high_corner})"
+            else:
+                low_text = high_text = ""
+                conditions = conditions + ", " + next(iter(by_corner)) if conditions else next(iter(by_corner))
+        lines.append(f"| {parameter} | {conditions} | {low_text} | {typical} | {high_text} | "
+                     f"{unit} | {limit} | {view} |")
+    return lines, unmeasured
+
+
+def build(records: Path, doc: Path, output: Path) -> str:
+    found, _ = load(records, doc)
+    pins = subckt_pins(ROOT / "cells" / "slota.spice")
+    if pins != tuple(name for name, *_ in PINS):
+        raise DatasheetError(f"the channel's pins are {' '.join(pins)}, and the pin table has "
+                             f"{' '.join(name for name, *_ in PINS)}")
+    signoff, enc, pulse = found["signoff_slota.csv"], found["enc_cdet.csv"], found["pulse.csv"]
+    rate, linearity = found["rate.csv"], found["linearity.csv"]
+    summary, model_fit = found["linearity_summary.csv"], found["model_fit.csv"]
+    config, run_commit_name, run_date, verdict = RUN_LINE.match(signoff.comments[1]).groups()
+    table, unmeasured = characteristics(signoff, spec_limits())
+
+    def relative(name: str) -> str:
+        return os.path.relpath(doc / name, output.parent)
+
+    def value_at(record, column, **match):
+        rows = record.select(**match)
+        if len(rows) != 1:
+            raise DatasheetError(f"{record.path}: {len(rows)} rows for {match}, expected one")
+        return rows[0][column]
+
+    tt_pulse = {key: pulse.select(corner="tt", range=key) for key in ("fast", "slow")}
+    if not all(len(rows) == 1 for rows in tt_pulse.values()):
+        raise DatasheetError(f"{pulse.path}: needs one tt row in each range")
+    baseline = tt_pulse["fast"][0]["baseline_v"]
+    gain = tt_pulse["fast"][0]["gain_mv_fc"]
+
+    out = []
+    add = out.append
+    stamp = provenance("datasheet", "slota.datasheet")
+    add(f"<!-- G{stamp[1:]}, from the records in doc/records. Edit the generator, not this file. -->")
+    add("# SLOTA charge-sensitive amplifier and shaper")
+    add("")
+    add("SLOTA is one readout channel for a pixelated CZT gamma camera, built in the SKY130 process. "
+        "A charge-sensitive amplifier (CSA) integrates the electrons that one anode pixel collects, "
+        "and a first-order CR-RC shaper turns the CSA's step into a negative-going pulse whose "
+        f"height measures the charge, about {gain:.2f} mV/fC at tt. The RANGE pin selects a peaking "
+        "time of 250 ns or 1 us at nearly the same gain. The channel runs from 1.62 to 1.98 V and "
+        "from -20 to 85 C, and takes its bias from a 10 uA reference current on IREF. Its noise is "
+        "specified at a 1 pF detector with 1 nA of leakage.")
+    add("")
+    add("## Block diagram")
+    add("")
+    add(f"![SLOTA block diagram]({relative('block_diagram.png')})")
+    add("")
+    add("The CSA core is an lvt PMOS input device in a folded cascode, with Cf in feedback and a "
+        "continuous reset made of a long PMOS stack (Mf) in triode. A scaled copy of that stack "
+        "(Mpz) is the resistor of the pole-zero cancelled CR differentiator, so the CSA's decay "
+        "is cancelled and the pulse has no long undershoot. A source follower drives the "
+        "differentiator's capacitor Cd. The shaper amplifier is a two-stage Miller amplifier "
+        "with Ri and Ci in feedback, followed by a passive output pole (Ro, Co) that limits the "
+        "noise bandwidth. RANGE switches segments of Rd, Ri and Ro through transmission gates. "
+        "The bias tree mirrors IREF into every branch, and its gate lines are filtered.")
+    add("")
+    add("## Pins")
+    add("")
+    add("| Pin | Direction | Level | Function |")
+    add("|---|---|---|---|")
+    for name, direction, level, function in PINS:
+        add(f"| {name} | {direction} | {level} | {function} |")
+    add("")
+    add(f"At tt the OUT baseline sits at {baseline:.3f} V (record pulse.csv).")
+    add("")
+    add("## Operating conditions")
+    add("")
+    add("Every figure with a minimum and a maximum is taken over these corners. The passives "
+        "move with the process at the slow and fast corners.")
+    add("")
+    out.extend(corners_table())
+    add("")
+    add("## Electrical characteristics")
+    add("")
+    add(f"The figures below come from `signoff run {config}` at commit {run_commit_name} "
+        f"({run_date}), which ended {verdict}. In that run the CSA core was simulated from its "
+        "extracted layout (capacitance only), and the bias tree, shaper and RANGE decoder as "
+        "schematics. Each ENC figure is an untrimmed .noise estimate: the output noise from 1 Hz "
+        "to 1 GHz over the peak of a 1 fC pulse. Min and Max give the corner where they occur.")
+    add("")
+    out.extend(table)
+    add("")
+    if unmeasured:
+        add(f"Not measured in the recorded run: {'; '.join(unmeasured)}.")
+        add("")
+    add(source(signoff) + f" {signoff.comments[1][5:]}.")
+    add("")
+    add("## Application notes")
+    add("")
+    add("### Detector polarity")
+    add("")
+    add("The channel expects a detector that collects electrons on IN, as a CZT anode does. "
+        "The signal charge leaves IN, so IN falls and the CSA output rises by Q/Cf, and OUT "
+        f"falls from its baseline by about {gain:.1f} mV for each femtocoulomb. A detector of "
+        "the other polarity drives the CSA against its window and is not supported.")
+    add("")
+    add("### Detector leakage")
+    add("")
+    add("The reset stack carries the detector's DC leakage from IN to the CSA output, and IN "
+        "sits a little below the output by the stack's drop. Every figure here was simulated "
+        "with the specification's 1 nA of leakage and its shot noise, and no other leakage "
+        "current has been simulated. Note that a larger leakage lowers the reset's resistance, "
+        "so the CSA decays faster and the leakage adds more shot noise.")
+    add("")
+    add("### Reference current")
+    add("")
+    add("IREF takes 10 uA from a current source that pushes into the pin. The testbenches model "
+        "the source with 1 MOhm and 2 pF, and every figure here was made with that reference. "
+        "The bias tree mirrors this current into every branch of the channel, and its filtered "
+        "gate lines set the start-up time in the table above.")
+    add("")
+    add("### Changing the range")
+    add("")
+    add("RANGE is a static level. After it changes, OUT moves to the new range's baseline and "
+        "settles within the times given above. A pulse that arrives before OUT has settled is "
+        "measured from a moving baseline.")
+    add("")
+    add("## Pulse shape")
+    add("")
+    add(f"![20 fC pulse]({relative('pulse.png')})")
+    add("")
+    add("| Corner | Range | Peak (mV) | Peaking time (ns) | Gain (mV/fC) | Baseline (V) | View |")
+    add("|---|---|---|---|---|---|---|")
+    for row in pulse.rows:
+        add(f"| {row['corner']} | {RANGE_NAMES[row['range']]} | {row['peak_mv']:.2f} | "
+            f"{row['tpeak_ns']:.1f} | {row['gain_mv_fc']:.3f} | {row['baseline_v']:.4f} | "
+            f"{VIEW_NAMES.get(row['view'], row['view'])} |")
+    add("")
+    add(source(pulse) + f" {pulse.comments[1]}." if len(pulse.comments) > 1 else source(pulse))
+    add("")
+    add("## Noise against detector capacitance")
+    add("")
+    add(f"![ENC against detector capacitance]({relative('enc_cdet.png')})")
+    add("")
+    capacitances = sorted({row["cdet_pf"] for row in enc.rows})
+    add("| Detector (pF) | " + " | ".join(f"{c:g}" for c in capacitances) + " |")
+    add("|---" * (len(capacitances) + 1) + "|")
+    for key in ("fast", "slow"):
+        cells = []
+        for c in capacitances:
+            cells.append(f"{value_at(enc, 'enc_e', range=key, cdet_pf=c):.1f}")
+        add(f"| ENC, {RANGE_NAMES[key]} (e rms) | " + " | ".join(cells) + " |")
+    add("")
+    views = sorted({VIEW_NAMES.get(row["view"], row["view"]) for row in enc.rows})
+    add(f"At tt, on the {', '.join(views)}. " + source(enc)
+        + (f" {enc.comments[1]}." if len(enc.comments) > 1 else ""))
+    add("")
+    add("## Linearity")
+    add("")
+    charges = sorted({row["charge_fc"] for row in linearity.rows})
+    add(f"![Linearity]({relative('linearity.png')})")
+    add("")
+    add(f"The model's gain is recorded at {len(charges)} charges from {charges[0]:g} to "
+        f"{charges[-1]:g} fC in both ranges at every corner. The nonlinearity is the largest "
+        "deviation from the best-fit line, in percent of full scale.")
+    add("")
+    add("| Corner | Range | Model gain (mV/fC) | Model nonlinearity (%) | Transistor nonlinearity (%) |")
+    add("|---|---|---|---|---|")
+    for row in summary.rows:
+        add(f"| {row['corner']} | {RANGE_NAMES[row['range']]} | {row['model_gain_mv_fc']:.3f} | "
+            f"{row['model_inl_pct']:.2f} | {row['transistor_inl_pct']:.2f} |")
+    add("")
+    add(source(summary, linearity))
+    add("")
+    add("## Counting rate")
+    add("")
+    add(f"![Peak shift and loss against rate]({relative('rate.png')})")
+    add("")
+    add("| Range | Rate (counts/s) | Pulses | Peak shift (%) | Lost (%) |")
+    add("|---|---|---|---|---|")
+    for row in rate.rows:
+        add(f"| {RANGE_NAMES[row['range']]} | {row['rate_cps']:.0f} | {row['pulses']:.0f} | "
+            f"{row['peak_shift_pct']:.2f} | {row['lost_pct']:.2f} |")
+    add("")
+    add("The counting-rate figures are simulated on the model with seeded Poisson arrivals. "
+        + source(rate))
+    add("")
+    add("## Model")
+    add("")
+    add("The Verilog-A model takes its parameters from block simulations at each corner.")
+    add("")
+    corners = sorted({row["corner"] for row in model_fit.rows}, key=lambda c: (c != "tt", c))
+    add("| Parameter | Unit | " + " | ".join(corners) + " | View |")
+    add("|---" * (len(corners) + 3) + "|")
+    parameters = list(dict.fromkeys(row["parameter"] for row in model_fit.rows))
+    for parameter in parameters:
+        rows = model_fit.select(parameter=parameter)
+        by_corner = {row["corner"]: row["value"] for row in rows}
+        view = ", ".join(sorted({row["view"] for row in rows}))
+        add(f"| {parameter} | {rows[0]['unit']} | "
+            + " | ".join(f"{by_corner[c]:.4g}" if c in by_corner else "" for c in corners)
+            + f" | {view} |")
+    add("")
+    add(source(model_fit))
+    add("")
+    add("## Layout")
+    add("")
+    add(f"![CSA core layout]({relative('csa_core_layout.png')})")
+    add("")
+    layout = (doc / "csa_core_layout.png").resolve()
+    layout_commit = (_git("log", "-1", "--format=%h", "--", str(layout)).strip()
+                     if layout.is_relative_to(ROOT) else "")
+    add("The CSA core is drawn by a klayout.db script on the kit's layers, and checked by Magic "
+        "DRC, netgen LVS and extraction. The bias tree, shaper and RANGE decoder are not drawn "
+        "yet. The picture is made by make layout-png"
+        + (f" and was last committed at {layout_commit}." if layout_commit else ", and is not committed."))
+    add("")
+    text = "\n".join(out)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(text)
+    return text
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m slota.datasheet", description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    record = commands.add_parser("record-signoff", help="record the last whole signoff run")
+    record.add_argument("--run", type=Path, default=SIGNOFF_RUN)
+    record.add_argument("--record", type=Path, default=RECORDS / "signoff_slota.csv")
+    diagram = commands.add_parser("block-diagram", help="draw the block diagram alone")
+    diagram.add_argument("--output", type=Path, default=DOC / "block_diagram.png")
+    make = commands.add_parser("build", help="write the datasheet from the records")
+    make.add_argument("--records", type=Path, default=RECORDS)
+    make.add_argument("--doc", type=Path, default=DOC, help="folder of the plots")
+    make.add_argument("--output", type=Path, default=DOC / "datasheet.md")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "record-signoff":
+            rows = record_signoff(args.run, args.record)
+            print(f"{args.record}: {len(rows)} rows from {args.run}")
+        elif args.command == "block-diagram":
+            draw_block_diagram(args.output)
+        else:
+            draw_block_diagram(args.doc / "block_diagram.png")
+            build(args.records, args.doc, args.output)
+            print(f"{args.output} written")
+    except (RecordError, DatasheetError) as error:
+        for line in str(error).splitlines():
+            print(f"datasheet error: {line}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
