@@ -455,7 +455,9 @@ def build(records: Path, doc: Path, output: Path) -> str:
     out = []
     add = out.append
     stamp = provenance("datasheet", "slota.datasheet")
-    add(f"<!-- G{stamp[1:]}, from the records in doc/records. Edit the generator, not this file. -->")
+    shown = records.resolve()
+    shown = shown.relative_to(ROOT) if shown.is_relative_to(ROOT) else shown
+    add(f"<!-- G{stamp[1:]}, from the records in {shown}. Edit the generator, not this file. -->")
     add("# SLOTA charge-sensitive amplifier and shaper")
     add("")
     add("SLOTA is one readout channel for a pixelated CZT gamma camera, built in the SKY130 process. "
@@ -516,8 +518,9 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("")
     add("The channel expects a detector that collects electrons on IN, as a CZT anode does. "
         "The signal charge leaves IN, so IN falls and the CSA output rises by Q/Cf, and OUT "
-        f"falls from its baseline by about {gain:.1f} mV for each femtocoulomb. A detector of "
-        "the other polarity drives the CSA against its window and is not supported.")
+        f"falls from its baseline by about {gain:.1f} mV for each femtocoulomb. The channel is "
+        "designed for electrons only, and a detector of the other polarity has not been "
+        "simulated.")
     add("")
     add("### Detector leakage")
     add("")
