@@ -474,8 +474,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("")
     add("The CSA core is an lvt PMOS input device in a folded cascode, with Cf in feedback and a "
         "continuous reset made of a long PMOS stack (Mf) in triode. A scaled copy of that stack "
-        "(Mpz) is the resistor of the pole-zero cancelled CR differentiator, so the CSA's decay "
-        "is cancelled and the pulse has no long undershoot. A source follower drives the "
+        "(Mpz) joins the CSA output to the differentiator's node X across Cd, so the "
+        "differentiator's zero cancels the CSA's decay and the pulse has no long undershoot. A source follower drives the "
         "differentiator's capacitor Cd. The shaper amplifier is a two-stage Miller amplifier "
         "with Ri and Ci in feedback, followed by a passive output pole (Ro, Co) that limits the "
         "noise bandwidth. RANGE switches segments of Rd, Ri and Ro through transmission gates. "
