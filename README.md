@@ -6,7 +6,8 @@ anode pixel, and the shaper turns its step into a negative-going pulse at about 
 pin selects a peaking time of 250 ns or 1 us at the same gain. The channel runs from 1.62 to 1.98 V
 and from -20 to 85 C, and takes its bias from a 10 uA reference pushed into IREF. The CSA core is
 drawn (`layout/csa_core.py`), and every channel bench simulates its extraction with the other
-blocks as schematics.
+blocks as schematics. A Verilog-A model (`model/slota.va`) is fitted to block runs at each corner,
+and the datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
 
 ```
                  +------------ Cf ------------+
@@ -31,36 +32,40 @@ is one hand-written SPICE subcircuit in `cells/`, and `cells/slota.spice` is the
 
 ## Results
 
-Every row of the specification is met at every corner on the extracted core, except model_peak,
-which waits for the model. The figures below come from one local run of
-`signoff run signoff/slota.toml` at commit 3f815db (SIGNOFF OPEN, only model_peak open), with the
-CSA core extracted by Magic (capacitance only) and the bias tree, shaper and range decoder as
-schematics. Commit 1d94f54 then raised the V1R line's filter capacitance from 60 to 80 pF, which
-moves only the noise and start-up figures, so the ENC, noise-share and start-up figures below
-come from `signoff sim signoff/slota.toml noise_fast noise_slow startup` at 1d94f54 (extracted core,
-every corner). The worst corner is the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
+Every row of the specification is met at every corner, and `signoff run` on both configurations
+ends SIGNOFF PASS. The figures below come from one local run of `signoff run signoff/slota.toml`
+at commit 7a72dc4 (SIGNOFF PASS, 21.9 minutes on six jobs), recorded in
+`doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
+from its extraction by Magic (capacitance only), and the bias tree, shaper and range decoder as
+schematics. model_peak compares the Verilog-A model with that same netlist. The worst corner is
+the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
 
-| Row | Limit | tt | Worst corner | Status |
+| Row | Limit | tt | Worst corner | View |
 |---|---|---|---|---|
-| enc_250ns | at most 300 e rms | 123.1 e | 138.0 e, fast_hot | met |
-| enc_1us | at most 250 e rms | 151.8 e | 166.9 e, slow_hot | met |
-| enc_1us_stretch | at most 200 e rms at tt | 151.8 e | | met (stretch, gates nothing) |
-| tpeak_250ns | 175 to 350 ns | 246.7 ns | 192.3 ns, fast_cold; 311.9 ns, slow_hot | met |
-| tpeak_1us | 700 to 1400 ns | 971.4 ns | 752.4 ns, fast_cold; 1228.9 ns, slow_hot | met |
-| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.032 mV/fC | | met |
-| gain | 3.75 to 6.25 mV/fC | 5.032 mV/fC | 4.322, slow_cold; 5.741, fast_cold | met |
-| linearity | at most 2% of full scale | 0.08% | 0.77%, fast_hot, 250 ns | met |
-| undershoot | at most 3% | 0.27% | 0.75%, fast_cold, 250 ns | met |
-| undershoot_mismatch | at most 3%, 20 samples at tt | 0.56% | | met |
-| csa_pm | at least 50 deg | 72.9 deg (0.5 pF) | 63.9 deg, slow_cold, 0.5 pF | met |
-| shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | met |
-| startup | at most 500 us | 265.8 us | 416.6 us, slow_cold | met |
-| power | at most 2 mW at tt | 1.200 mW | | met |
-| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.032% | 0.159%, fast_cold | met |
-| range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | met |
-| m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | met |
-| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.066, 0.217 | | met |
-| model_peak | at most 5% | | | open: no model yet |
+| enc_250ns | at most 300 e rms | 123.1 e | 138.0 e, fast_hot | extracted core |
+| enc_1us | at most 250 e rms | 151.8 e | 166.9 e, slow_hot | extracted core |
+| enc_1us_stretch | at most 200 e rms at tt | 151.8 e | | extracted core (stretch, gates nothing) |
+| tpeak_250ns | 175 to 350 ns | 246.7 ns | 192.3 ns, fast_cold; 311.9 ns, slow_hot | extracted core |
+| tpeak_1us | 700 to 1400 ns | 971.3 ns | 752.3 ns, fast_cold; 1228.9 ns, slow_hot | extracted core |
+| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.032 mV/fC | | extracted core |
+| gain | 3.75 to 6.25 mV/fC | 5.032 mV/fC | 4.323, slow_cold; 5.742, fast_cold | extracted core |
+| linearity | at most 2% of full scale | 0.08% (250 ns), 0.06% (1 us) | 0.77%, fast_hot, 250 ns | extracted core |
+| undershoot | at most 3% | 0.27% (250 ns) | 0.75%, fast_cold, 250 ns | extracted core |
+| undershoot_mismatch | at most 3%, 20 samples at tt | | 0.52%, sample 4, 250 ns | extracted core |
+| csa_pm | at least 50 deg | 72.9 deg (0.5 pF) | 63.9 deg, slow_cold, 0.5 pF | extracted core |
+| shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | schematic |
+| startup | at most 500 us | 265.8 us | 416.6 us, slow_cold | extracted core |
+| power | at most 2 mW at tt | 1.200 mW | | extracted core |
+| model_peak | at most 5% | 0.17% (250 ns), 1.47% (1 us) | 2.24%, fast_cold, 1 us | model against extracted core |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.032% | 0.177%, slow_hot | extracted core |
+| range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | extracted core |
+| m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
+| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.066, 0.217 | | extracted core |
+
+The same run caught both planted circuit slips (`tests/faults/`): a third Ci unit drops the gain
+to 3.56 mV/fC at slow_cold, and the Rd switch driven by the wrong phases of RANGE stretches the
+250 ns peaking time to 459.6 ns at slow_hot (figures from `signoff run --only faults` at 0c62336).
+The drawn core's own configuration catches its layout slip, a missing Mpz column, in LVS.
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
 peak of a simulated 1 fC pulse. After a RANGE change OUT settles within 1 mV of its new baseline
@@ -151,11 +156,45 @@ vdd=1.62,1.8,1.98`). The follower's own sink in the core is a plain mirror and m
 
 The branches run from the 10 uA reference less the bench's 1 MOhm, about 9 uA.
 
+## Model
+
+`model/slota.va` is a continuous-time Verilog-A model for OpenVAF, written with ddt() and plain
+algebra only. The detector's current into IN is integrated on Cf with the reset's decay
+(tau_reset), then passes the loop's rise (tau_rise, with a share `tail` that settles with
+tau_tail) and a soft limit at the top of the CSA window (knee vtop). The follower's step and the
+pole-zero's copy of the reset current, which reaches X through its own lag (tau_copy) and leaves
+a share `residue` of the decay, drive the differentiator tau_d. The shaper amplifier integrates
+with tau_i, the output pole adds tau_o, and RANGE picks the 250 ns or the 1 us set. The model has
+the channel's pins plus CORE, so it drops into the same fixture as the transistors.
+
+`slota/model.py` fits it at one corner from two block runs through the kit's corner and the
+channel's netlist: the charge amplifier (extracted core) on its bias tree, with the differentiator
+as its load and X held, for the gain, decay, rise, knee and pole-zero; and the shaper from a step on
+FOL in both ranges, for its time constants and gain. The model bench in `signoff/slota.toml` runs
+this fit, compiles the model and runs the model and the channel with 20 fC in the range of each
+row entry. In the run above the model's peak lies within 0.14 to 2.24% of the transistors', and
+its peaking time 1 to 9 ns early.
+
+| Corner | 250 ns: channel, model (mV) | error | 1 us: channel, model (mV) | error |
+|---|---|---|---|---|
+| tt | 100.65, 100.48 | 0.17% | 102.62, 104.13 | 1.47% |
+| slow_cold | 86.45, 86.33 | 0.14% | 89.51, 90.60 | 1.22% |
+| slow_hot | 88.21, 87.79 | 0.48% | 90.86, 91.38 | 0.58% |
+| fast_cold | 114.84, 114.66 | 0.15% | 116.11, 118.71 | 2.24% |
+| fast_hot | 113.40, 112.14 | 1.11% | 115.86, 116.08 | 0.19% |
+
+`make model` fits and compiles at `CORNER` (a sign-off corner or a process), with `VDD` and `TEMP`
+overriding it when given, and prints each parameter with the view of the block run that set it.
+At tt (sign-off run above) the fit gives 5.04e12 V/C (Cf of 198 fF), tau_reset 6.31 us, a
+residue of 5.6% with a 0.34 us copy lag, and a knee 0.88 V above the zero-charge level. The
+shaper's three poles are 113 ns each at 250 ns and 517, 457 and 457 ns at 1 us.
+
 ## Set-up
 
 ```
 make tran
 make test
+make datasheet
 ```
 
 `make tran` builds a local Python environment in `.venv` on first use and reports peak, peaking
@@ -181,12 +220,27 @@ locked corners leave out (`benches/crossings.toml`, outside CI) and writes the t
 `build/crossings/table.md`. `make test` runs the pytest suite, builds the layout and then runs
 `signoff run` on each configuration in `signoff/`. With eight cores this takes about 25 minutes.
 
+The records behind the datasheet are make targets too long for CI. Each writes a CSV in
+`doc/records/` whose first line names the target, the commit and the date, and most draw a plot
+in `doc/`.
+
+| Target | Record | What it runs |
+|---|---|---|
+| `make model` | build/model/CORNER/ | the fit above, at one corner |
+| `make rate` | rate.csv, rate.png | seeded Poisson arrivals of the 140 keV line on the model fitted at CORNER |
+| `make linearity` | linearity.csv, linearity_summary.csv, model_fit.csv, linearity.png | the model from 0.1 to 45 fC at every corner, beside the transistors' linearity bench |
+| `make enc-cdet` | enc_cdet.csv, enc_cdet.png | .noise on the extracted core at tt, detector from 0.5 to 3 pF |
+| `make pulses` | pulse.csv, pulse.png | the 20 fC pulse in both ranges at tt, slow_hot and fast_cold |
+| `make record-signoff` | signoff_slota.csv | copies the figures of the last whole `signoff run signoff/slota.toml` |
+
+`make datasheet` writes `doc/datasheet.md` from the committed records alone and fails on any
+record or plot that is missing.
+
 The project needs ngspice, Magic, Netgen, KLayout and OpenVAF, the SKY130 kit under `PDK_ROOT`,
 and the sign-off command `signoff`, which judges every row of the specification over the corners
 and a fixed-seed mismatch run. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in
-`signoff/pending`. `make model`, `make rate`, `make linearity` and `make datasheet` exit with an
-error until those parts are built.
+`signoff/pending`.
 
 ## Files
 
@@ -195,7 +249,8 @@ error until those parts are built.
 | `cells/` | csa_core, bias_tree, cr_diff, shaper_amp, shaper_fb, range_buf and the channel |
 | `benches/` | plain ngspice decks, one for each bench, with a shared fixture |
 | `layout/` | the klayout.db script that draws csa_core, and the script that plots it |
-| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, bench runner, crossings table |
+| `model/` | the Verilog-A model |
+| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, bench runner, crossings table, model fit and bench, rate and linearity records, datasheet |
 | `signoff/` | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review table, design notes and the layout picture |
-| `tests/` | pytest tests of the measurement scripts, their inputs in `tests/cases/`, and the planted layout fault in `tests/faults/` |
+| `doc/` | datasheet, records and plots, design review table, design notes |
+| `tests/` | pytest tests of the measurement scripts and the fit, their inputs in `tests/cases/`, and the planted faults (two circuit slips and one layout slip) in `tests/faults/` |
