@@ -111,9 +111,15 @@ record-signoff: $(VENV)/ready
 datasheet: $(VENV)/ready
 	$(PY) -m slota.datasheet build
 
-# parts not built yet, listed in signoff/pending
-rate linearity:
-	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+# records on the model, refitted from block runs on the extracted core first; rate at CORNER,
+# linearity at every sign-off corner beside the transistors' linearity bench
+rate: $(VENV)/ready layout
+	signoff extract signoff/csa_core.toml csa_core
+	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.rate $(MODEL_ARGS)
+
+linearity: $(VENV)/ready layout
+	signoff extract signoff/csa_core.toml csa_core
+	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.linearity_record
 
 clean:
 	rm -rf build $(VENV)
