@@ -36,12 +36,19 @@ CHARGE = LINE_EV / PAIR_EV * ELEMENTARY_CHARGE
 RATES = (1e3, 1e4, 1e5, 3e5, 1e6)
 RANGES = {"fast": 0, "slow": 1}
 PEAKING = {"fast": 250e-9, "slow": 1e-6}
-PULSES = 4000
+# ngspice scans a PWL from its first point at every step, so a run's time grows with the square
+# of its pulse count: 2000 take about a minute
+PULSES = 2000
 SEED = 140
 
 # the detector pulse of the fixture's isig: 2 ns edges, 8 ns flat, charge / 10 ns high
 RISE, FLAT, FALL = 2e-9, 8e-9, 2e-9
-EDGE_STEP = 0.5e-9
+
+# Extra breakpoints every 2 ns through each pulse and every sixth of the peaking time for two
+# peaking times after it give every pulse the same steps. Without them a lone pulse at 1 kcps
+# reads 0.02% off the reference.
+EDGE_STEP = 2e-9
+GRID_PER_PEAKING = 6
 
 # one isolated reference pulse, then the train after the reference has died away
 REFERENCE_AT = 5e-6
@@ -230,7 +237,8 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
     peaking = PEAKING[name]
     train = arrivals(rate, pulses, seed, TRAIN_AT)
     every = np.concatenate(([REFERENCE_AT], train))
-    times, current = detector_current(every, CHARGE, grid=peaking / 12.5, span=2 * peaking)
+    times, current = detector_current(every, CHARGE, grid=peaking / GRID_PER_PEAKING,
+                                      span=2 * peaking)
     stem = f"rate_{name}_{rate:.0f}"
     path = folder / f"{stem}.sp"
     path.write_text(deck(card, osdi, corner, RANGES[name], times, current,
