@@ -168,15 +168,25 @@ def run_bench(corner: str, folder: Path, jobs: int) -> dict[str, tuple[Sweep, fl
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.log").write_text(done.stdout + done.stderr)
     printed = bench_inl(done.stdout, corner)
+    values = {}
+    for row in records.read_signoff_values(folder / "spec" / "values.csv"):
+        if row["row"] == "linearity" and row["at"].corner == corner:
+            values[row["at"].param("range_slow")] = row["value"]
     found = {}
     for name, slow in RANGES.items():
         peaks = folder / "spec" / "linearity" / f"{corner}_range_slow_{slow}" / "peaks.txt"
         sweep = read_peaks(peaks, BENCH_CHARGES_FC)
         _, recomputed = inl(sweep)
-        if abs(recomputed - printed[name]) > 1e-6 * max(1.0, abs(printed[name])):
-            raise RecordError(f"{peaks}: INL {recomputed:.6g}% from the peaks, but signoff "
-                              f"printed {printed[name]:.6g}%")
-        found[name] = (sweep, printed[name])
+        # the printed figure has five digits, values.csv all of them
+        if str(slow) not in values:
+            raise RecordError(f"{folder}/spec/values.csv: no linearity row at {corner} "
+                              f"range_slow={slow}")
+        recorded = values[str(slow)]
+        if not (np.isclose(recomputed, recorded, rtol=1e-9, atol=0)
+                and np.isclose(printed[name], recorded, rtol=1e-4, atol=0)):
+            raise RecordError(f"{peaks}: INL {recomputed:.9g}% from the peaks, signoff printed "
+                              f"{printed[name]:.6g}% and recorded {recorded:.9g}%")
+        found[name] = (sweep, recorded)
     return found
 
 
