@@ -629,8 +629,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
     layout_commit = (_git("log", "-1", "--format=%h", "--", str(layout)).strip()
                      if layout.is_relative_to(ROOT) else "")
     add("The CSA core is drawn by a klayout.db script on the kit's layers, and checked by Magic "
-        "DRC, netgen LVS and extraction. The bias tree, shaper and RANGE decoder are not drawn "
-        "yet. The picture is made by make layout-png"
+        "DRC, netgen LVS and extraction. The bias tree, shaper and RANGE decoder are not drawn, "
+        "and every figure here simulates them as schematics. The picture is made by make layout-png"
         + (f" and was last committed at {layout_commit}." if layout_commit else ", and is not committed."))
     add("")
     text = "\n".join(out)

@@ -189,6 +189,16 @@ At tt (sign-off run above) the fit gives 5.04e12 V/C (Cf of 198 fF), tau_reset 6
 residue of 5.6% with a 0.34 us copy lag, and a knee 0.88 V above the zero-charge level. The
 shaper's three poles are 113 ns each at 250 ns and 517, 457 and 457 ns at 1 us.
 
+On the model, `make linearity` (at 3c0f2b4, 48 charges from 0.1 to 45 fC, every corner) gives
+an INL of at most 0.06% at four corners, against the transistors' 0.03 to 0.31%, and 1.31% at
+fast_hot, where the fitted knee bends the model more than the transistors (0.77%); the design
+notes have the cause. `make rate` (at db807a3, model fitted at tt, 2000 seeded arrivals of
+4.83 fC a rate) loses 0.65% of the pulses to pile-up at 10 kcps and 8.1% at 100 kcps in the
+250 ns range, and 3.2% and 32% in the 1 us range, with the resolved peak moving by 0.05 to 0.76%
+and 0.31 to 3.7%. `make enc-cdet` (at 4c3d50f, extracted core, tt) gives 112.9 to 181.5 e at
+250 ns and 148.0 to 178.2 e at 1 us for detectors from 0.5 to 3 pF. The datasheet tabulates all
+of them.
+
 ## Set-up
 
 ```
