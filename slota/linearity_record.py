@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from slota import corners, records
+from slota.model import RunError, ngspice
 from slota.inl import linearity
 from slota.rate import OSDI, SPICEINIT, RateError, fit_model, read_params
 from slota.waveform import InputError, read_table
@@ -121,18 +122,10 @@ def run_model(folder: Path, card: Path, corner: corners.Corner, name: str) -> Sw
     output = folder / f"{stem}_peaks.txt"
     output.unlink(missing_ok=True)
     deck.write_text(model_deck(card, OSDI, corner, RANGES[name], output.name))
-    log = folder / f"{stem}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line.strip() for line in text.splitlines()
-              if line.lstrip().startswith(("Error", "Fatal"))
-              or "aborted" in line or "Timestep too small" in line]
-    if done.returncode != 0 or failed or not output.is_file():
-        reason = failed[0] if failed else (f"exit code {done.returncode}" if done.returncode
-                                           else f"no {output.name}")
-        raise RecordError(f"ngspice failed on {deck}: {reason}; see {log}")
+    try:
+        ngspice(deck, [output])
+    except RunError as error:
+        raise RecordError(str(error)) from None
     return read_peaks(output, CHARGES_FC, unit=1e-6)
 
 

@@ -21,6 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from slota import corners, records
+from slota.model import RunError, ngspice
 from slota.waveform import InputError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -245,18 +246,10 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
                          float(every[-1] + SETTLE), f"{stem}.txt"))
     output = folder / f"{stem}.txt"
     output.unlink(missing_ok=True)
-    log = folder / f"{stem}.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream,
-                              stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = [line.strip() for line in text.splitlines()
-              if line.lstrip().startswith(("Error", "Fatal"))
-              or "aborted" in line or "Timestep too small" in line]
-    if done.returncode != 0 or failed or not output.is_file():
-        reason = failed[0] if failed else (f"exit code {done.returncode}" if done.returncode
-                                           else f"no {output.name}")
-        raise RateError(f"ngspice failed on {path.name}: {reason}; see {log}")
+    try:
+        ngspice(path, [output])
+    except RunError as error:
+        raise RateError(str(error)) from None
     table = read_table(output, min_rows=100)
     return train, table.scale, table.column("out")
 
