@@ -461,3 +461,12 @@ Soft limit too sharp at fast_hot
    0.72% (make linearity at 3c0f2b4). So the model overstates the bend below 45 fC at that
    corner. It still holds the 2% linearity limit, and model_peak, judged at 20 fC, is 1.11% there.
    A second large pulse in the amplifier run would fit the knee's shape as well; it is not done.
+
+Model slow at rest
+   With the model's input conductance at 10 mS, IN's voltage set the integrator's input with a
+   gain of about 3e5 (gin times tau_reset times gain_core), so a microvolt on IN moved CORE by
+   0.3 V and Newton needed some 20 iterations a step with no signal at all. A 200 us run of the
+   model alone took 8.6 million iterations and 23 s, and a 2 s rate run never finished (found
+   while building make rate, which first worked round it with vntol=1e-5). At 1 mS the same run
+   takes 0.2 million iterations and 0.7 s, and the 20 fC peak moves by 9 uV. The input pole,
+   Cdet over gin, stays near 1 ns at 1 pF.

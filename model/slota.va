@@ -8,7 +8,10 @@ module slota_va(in, out, range, iref, vdd, vss, core);
 
     // input
     parameter real vin = 1.25 from (0:inf);       // IN's operating point, V
-    parameter real gin = 1e-2 from (0:inf);       // input conductance around it, S
+    // Input conductance around vin, S. At 10 mS IN's voltage set the integrator's input with a
+    // gain of about 3e5, and Newton took some 20 iterations a step at rest; 1 mS takes two and
+    // still puts the input pole near 1 ns with a 1 pF detector.
+    parameter real gin = 1e-3 from (0:inf);
 
     // charge amplifier
     parameter real gain_core = 4.7e12 from (0:inf);   // CORE step per coulomb (1/Cf), V/C

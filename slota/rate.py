@@ -210,10 +210,6 @@ def deck(card: Path, osdi: Path, corner: corners.Corner, range_slow: int, times,
 .param range_slow={range_slow} q=0 tstart=1
 .option method=gear
 
-* The model's input node drives its integrator with a gain near 3e5, so at the default vntol
-* of 1 uV Newton rarely settles at rest and a long run crawls. 10 uV is 0.04% of one pulse.
-.option vntol=1e-5
-
 iarrive in 0 pwl(0 0
 {pwl}
 + )
