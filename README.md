@@ -56,7 +56,7 @@ the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
 | shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | schematic |
 | startup | at most 500 us | 265.8 us | 416.6 us, slow_cold | extracted core |
 | power | at most 2 mW at tt | 1.200 mW | | extracted core |
-| model_peak | at most 5% | 0.17% (250 ns), 1.47% (1 us) | 2.24%, fast_cold, 1 us | model against extracted core |
+| model_peak | at most 5% | 0.17% (250 ns), 1.47% (1 us) | 2.24%, fast_cold, 1 us | model against extracted core (0.18%, 1.53% and 2.29% with the model at 0759a00, see Model) |
 | range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.032% | 0.177%, slow_hot | extracted core |
 | range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | extracted core |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
@@ -172,16 +172,18 @@ channel's netlist: the charge amplifier (extracted core) on its bias tree, with 
 as its load and X held, for the gain, decay, rise, knee and pole-zero; and the shaper from a step on
 FOL in both ranges, for its time constants and gain. The model bench in `signoff/slota.toml` runs
 this fit, compiles the model and runs the model and the channel with 20 fC in the range of each
-row entry. In the run above the model's peak lies within 0.14 to 2.24% of the transistors', and
-its peaking time 1 to 9 ns early.
+row entry. The model's input conductance went from 10 to 1 mS after the run above (see the design
+notes), so the table below comes from `signoff sim signoff/slota.toml model` at each corner at
+0759a00. The model's peak lies within 0.13 to 2.29% of the transistors', and its peaking time is
+4 to 9 ns early. The run at 7a72dc4 gave the same picture (0.14 to 2.24%).
 
 | Corner | 250 ns: channel, model (mV) | error | 1 us: channel, model (mV) | error |
 |---|---|---|---|---|
-| tt | 100.65, 100.48 | 0.17% | 102.62, 104.13 | 1.47% |
-| slow_cold | 86.45, 86.33 | 0.14% | 89.51, 90.60 | 1.22% |
-| slow_hot | 88.21, 87.79 | 0.48% | 90.86, 91.38 | 0.58% |
-| fast_cold | 114.84, 114.66 | 0.15% | 116.11, 118.71 | 2.24% |
-| fast_hot | 113.40, 112.14 | 1.11% | 115.86, 116.08 | 0.19% |
+| tt | 100.65, 100.47 | 0.18% | 102.62, 104.19 | 1.53% |
+| slow_cold | 86.45, 86.32 | 0.15% | 89.51, 90.71 | 1.33% |
+| slow_hot | 88.21, 87.81 | 0.46% | 90.86, 91.47 | 0.67% |
+| fast_cold | 114.84, 114.69 | 0.13% | 116.11, 118.76 | 2.29% |
+| fast_hot | 113.40, 112.14 | 1.11% | 115.86, 116.14 | 0.24% |
 
 `make model` fits and compiles at `CORNER` (a sign-off corner or a process), with `VDD` and `TEMP`
 overriding it when given, and prints each parameter with the view of the block run that set it.
@@ -189,11 +191,12 @@ At tt (sign-off run above) the fit gives 5.04e12 V/C (Cf of 198 fF), tau_reset 6
 residue of 5.6% with a 0.34 us copy lag, and a knee 0.88 V above the zero-charge level. The
 shaper's three poles are 113 ns each at 250 ns and 517, 457 and 457 ns at 1 us.
 
-On the model, `make linearity` (at 3c0f2b4, 48 charges from 0.1 to 45 fC, every corner) gives
-an INL of at most 0.06% at four corners, against the transistors' 0.03 to 0.31%, and 1.31% at
-fast_hot, where the fitted knee bends the model more than the transistors (0.77%); the design
-notes have the cause. `make rate` (at db807a3, model fitted at tt, 2000 seeded arrivals of
-4.83 fC a rate) loses 0.65% of the pulses to pile-up at 10 kcps and 8.1% at 100 kcps in the
+On the model, `make linearity` (at 0759a00, 48 charges from 0.1 to 45 fC, every corner, 15 min)
+gives an INL of at most 0.07% at four corners, against the transistors' 0.03 to 0.31%, and 1.31%
+at fast_hot, where the fitted knee bends the model more than the transistors (0.77%); the design
+notes have the cause. At the linearity bench's eight charges the model's peaks lie within 2.8% of
+the transistors'. `make rate` (at 0759a00, model fitted at tt, 2000 seeded arrivals of 4.83 fC a
+rate, 3.4 min) loses 0.65% of the pulses to pile-up at 10 kcps and 8.1% at 100 kcps in the
 250 ns range, and 3.2% and 32% in the 1 us range, with the resolved peak moving by 0.05 to 0.76%
 and 0.31 to 3.7%. `make enc-cdet` (at 4c3d50f, extracted core, tt) gives 112.9 to 181.5 e at
 250 ns and 148.0 to 178.2 e at 1 us for detectors from 0.5 to 3 pF. The datasheet tabulates all
