@@ -458,9 +458,9 @@ Soft limit too sharp at fast_hot
    20 fC in the amplifier run, with a fixed shape. At fast_hot the knee lands at 0.41 V, against
    0.86 to 0.89 V at the other corners (no knee within reach at slow_cold), and the model's INL
    over 0.5 to 40 fC is 1.31% (250 ns) and 1.28% (1 us) against the transistors' 0.77% and
-   0.72% (make linearity at 3c0f2b4, and again at 0759a00). So the model overstates the bend below 45 fC at that
-   corner. It still holds the 2% linearity limit, and model_peak, judged at 20 fC, is 1.11% there.
-   A second large pulse in the amplifier run would fit the knee's shape as well; it is not done.
+   0.72% (make linearity at 3c0f2b4, and again at 0759a00). So the model overstates the bend
+   below 45 fC at that corner. It still holds the 2% linearity limit, and model_peak, judged at
+   20 fC, is 1.11% there. A second large pulse in the amplifier run would fit the knee's shape as well; it is not done.
 
 Model slow at rest
    With the model's input conductance at 10 mS, IN's voltage set the integrator's input with a
