@@ -11,6 +11,7 @@ import shutil
 import subprocess
 import sys
 import tomllib
+from collections.abc import Sequence
 from pathlib import Path
 
 from . import view
@@ -81,24 +82,35 @@ def build_deck(bench: str, corner: str, vdd: float, temp: float, params: dict[st
     return "\n".join([title, *header, *body, *tail, ".end", ""])
 
 
-def run(bench: str, folder: Path, corner: str, vdd: float, temp: float, params: dict[str, str],
-        core: Path) -> Path:
+def ngspice(deck: Path, expect: Sequence[Path] = ()) -> None:
+    """Run one deck in batch in its own folder, one thread; an error, an abort or a missing output fails."""
     if shutil.which("ngspice") is None:
         raise BenchError("ngspice is not on PATH")
-    folder = folder.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    folder = deck.parent
     (folder / ".spiceinit").write_text(SPICEINIT)
-    channel = write_channel(folder, core)
-    deck = folder / f"{bench}.sp"
-    deck.write_text(build_deck(bench, corner, vdd, temp, params, channel))
-    log = folder / f"{bench}.log"
+    for path in expect:
+        path.unlink(missing_ok=True)
+    log = deck.with_suffix(".log")
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines()
               if re.search(r"^\s*(Error|Fatal)\b|simulation\(s\) aborted|Timestep too small|failed!", line)]
-    if done.returncode != 0 or failed:
-        raise BenchError(f"ngspice failed on {bench}: {(failed or ['exit code %d' % done.returncode])[0].strip()}; see {log}")
+    missing = [path.name for path in expect if not path.is_file()]
+    if done.returncode != 0 or failed or missing:
+        reason = failed[0].strip() if failed else (
+            f"exit code {done.returncode}" if done.returncode else f"no {', '.join(missing)}")
+        raise BenchError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+
+
+def run(bench: str, folder: Path, corner: str, vdd: float, temp: float, params: dict[str, str],
+        core: Path) -> Path:
+    folder = folder.resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    channel = write_channel(folder, core)
+    deck = folder / f"{bench}.sp"
+    deck.write_text(build_deck(bench, corner, vdd, temp, params, channel))
+    ngspice(deck)
     return folder
 
 

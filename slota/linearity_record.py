@@ -13,9 +13,9 @@ from pathlib import Path
 import numpy as np
 
 from slota import corners, records
-from slota.model import RunError, ngspice
+from slota.bench import BenchError, ngspice
 from slota.inl import linearity
-from slota.rate import OSDI, SPICEINIT, RateError, fit_model, read_params
+from slota.rate import OSDI, RateError, fit_model, read_params
 from slota.waveform import InputError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,7 +116,6 @@ end
 
 def run_model(folder: Path, card: Path, corner: corners.Corner, name: str) -> Sweep:
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     stem = f"model_{name}"
     deck = folder / f"{stem}.sp"
     output = folder / f"{stem}_peaks.txt"
@@ -124,7 +123,7 @@ def run_model(folder: Path, card: Path, corner: corners.Corner, name: str) -> Sw
     deck.write_text(model_deck(card, OSDI, corner, RANGES[name], output.name))
     try:
         ngspice(deck, [output])
-    except RunError as error:
+    except BenchError as error:
         raise RecordError(str(error)) from None
     return read_peaks(output, CHARGES_FC, unit=1e-6)
 

@@ -11,7 +11,6 @@ as well, or when its resolved peak sits more than 5% from the isolated peak.
 from __future__ import annotations
 
 import argparse
-import csv
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +20,8 @@ from pathlib import Path
 import numpy as np
 
 from slota import corners, records
-from slota.model import RunError, ngspice
+from slota.bench import BenchError, ngspice
+from slota.model import PARAMS_COLUMNS
 from slota.waveform import InputError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -61,7 +61,6 @@ HYSTERESIS = 0.05
 WINDOW = 0.05
 
 RATE_COLUMNS = ("range", "rate_cps", "pulses", "peak_shift_pct", "lost_pct")
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 class RateError(Exception):
@@ -244,7 +243,7 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
     output.unlink(missing_ok=True)
     try:
         ngspice(path, [output])
-    except RunError as error:
+    except BenchError as error:
         raise RateError(str(error)) from None
     table = read_table(output, min_rows=100)
     return train, table.scale, table.column("out")
@@ -294,29 +293,9 @@ def fit_model(corner: str, vdd: float | None, temp: float | None, folder: Path) 
 def read_params(path: Path) -> list[dict]:
     """Rows of a params.csv that python -m slota.model fit wrote."""
     try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise RateError(f"{path}: cannot read ({error.strerror})") from None
-    body = [line for line in lines if not line.startswith("#")]
-    rows = list(csv.reader(body))
-    columns = ["corner", "parameter", "value", "unit", "view"]
-    if not rows or rows[0] != columns:
-        raise RateError(f"{path}: expected the header {','.join(columns)}")
-    table = []
-    for number, cells in enumerate(rows[1:], 2):
-        if len(cells) != len(columns) or not all(cells):
-            raise RateError(f"{path}: row {number}: expected {len(columns)} filled fields")
-        row = dict(zip(columns, cells))
-        try:
-            row["value"] = float(row["value"])
-        except ValueError:
-            raise RateError(f"{path}: row {number}: value {row['value']!r} is not a number") from None
-        if not np.isfinite(row["value"]):
-            raise RateError(f"{path}: row {number}: value is not finite")
-        table.append(row)
-    if len(table) < 2:
-        raise RateError(f"{path}: no parameters")
-    return table
+        return records.read_record(path, PARAMS_COLUMNS, numeric=("value",)).rows
+    except records.RecordError as error:
+        raise RateError(str(error)) from None
 
 
 def plot(rows: list[dict], path: Path, title: str) -> None:
@@ -367,7 +346,6 @@ def main(argv=None) -> int:
         fitted = read_params(card.parent / "params.csv")
         folder = args.folder.resolve() / corner.name
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(SPICEINIT)
 
         runs = [(name, rate) for name in RANGES for rate in RATES]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:

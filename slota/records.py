@@ -231,7 +231,7 @@ def read_signoff_values(path: str | Path) -> list[dict]:
     rows = []
     for number, cells in enumerate(table[1:], 2):
         if len(cells) != len(SIGNOFF_COLUMNS):
-            raise RecordError(f"{path}: line {number}: {len(cells)} fields, expected 5")
+            raise RecordError(f"{path}: line {number}: {len(cells)} fields, expected {len(SIGNOFF_COLUMNS)}")
         row = dict(zip(SIGNOFF_COLUMNS, cells))
         try:
             row["value"] = _number(row["value"])
