@@ -6,6 +6,7 @@ TEMP ?= 27
 RANGE ?= fast
 Q ?= 20f
 VIEW ?= schematic
+ALLOW_OUTSIDE ?= 0
 
 PYTHON ?= python3
 PYTHON_EXE ?= python3
@@ -35,10 +36,10 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 tran: $(VENV)/ready
-	$(PY) -m slota.bench tran $(BENCH_ARGS) --q $(Q)
+	$(PY) -m slota.bench tran $(BENCH_ARGS) --q=$(Q) $(if $(filter 1,$(ALLOW_OUTSIDE)),--outside-range)
 
 noise: $(VENV)/ready
-	$(PY) -m slota.bench noise $(BENCH_ARGS)
+	$(PY) -m slota.bench noise $(BENCH_ARGS) $(if $(filter 1,$(ALLOW_OUTSIDE)),--outside-range)
 
 pytest: $(VENV)/ready
 	$(PY) -m pytest -q tests

@@ -4,7 +4,7 @@ SLOTA CSA loop gain, Tian's probe between CORE and the feedback network
 .param cdet=1p range_slow=0 vprobe_ac=1 iprobe_ac=0
 
 * channel wired as in the top level, with CORE split from the feedback side CFB
-xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh vdd 0 bias_tree
+xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh ibbh vdd 0 bias_tree
 xcsa in core cfb fol x v1r v1rs vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
 xdiff fol x sum rs rsb vdd 0 cr_diff
 xamp sum v1rf amp out rs rsb ibsh vdd 0 shaper_amp
@@ -14,6 +14,11 @@ cwin in 0 20f
 cwcore core 0 15f
 cwfol fol 0 20f
 cwx x 0 20f
+
+* test-charge injector at IN, disabled, as in the fixture
+xcal in cal cal_en vdd 0 cal_inject
+vcal cal 0 0
+vcalen cal_en 0 0
 
 * detector, RANGE and load
 .nodeset v(in)={vdd-0.45} v(core)={vdd-0.42}

@@ -5,7 +5,7 @@ SLOTA shaper amplifier loop gain in its network, Tian's probe between AMP and FB
 
 * channel wired as in the top level, with the amplifier's own output AMP split from the feedback
 * side FB, inside the loop, and the output pole and its load behind AMP
-xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh vdd 0 bias_tree
+xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh ibbh vdd 0 bias_tree
 xcsa in core core fol x v1r v1rs vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
 xdiff fol x sum rs rsb vdd 0 cr_diff
 xamp sum v1rf amp out rs rsb ibsh vdd 0 shaper_amp

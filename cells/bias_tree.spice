@@ -1,5 +1,5 @@
 * SLOTA bias tree: one reference, wide-swing cascoded mirrors, filtered gate lines, reset replica buffers
-.subckt bias_tree IREF VBN4 VBN3 VBP5 VBP6 VBNS VGFR VGF VGP V1R V1RS V1RF IBSH VDD VSS
+.subckt bias_tree IREF VBN4 VBN3 VBP5 VBP6 VBNS VGFR VGF VGP V1R V1RS V1RF IBSH IBBH VDD VSS
 
 * reference, 10 uA pushed into IREF
 * Rb, about 20 kOhm, holds each cascode gate 0.2 V beyond its mirror gate, so an NMOS output
@@ -50,6 +50,9 @@ xmpo6c tgp pc po6m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd
 * follower sink line
 xmpo7 po7m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmpo7c ns pc po7m VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* baseline holder bias, 1.5 uA
+xmpo8 po8m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=4 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xmpo8c IBBH pc po8m VDD sky130_fd_pr__pfet_01v8_lvt w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * M4 replica, four fingers of M4 with 8 times its degeneration, at 40 uA
 * At one finger the replica branch's noise reached M4 with a current gain of 32, and its flicker

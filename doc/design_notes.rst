@@ -470,3 +470,42 @@ Model slow at rest
    while building make rate, which first worked round it with vntol=1e-5). At 1 mS the same run
    takes 0.2 million iterations and 0.7 s, and the 20 fC peak moves by 9 uV. The input pole,
    Cdet over gin, stays near 1 ns at 1 pF.
+
+Fourth pass: baseline holder and test charge
+============================================
+
+Runs named scratch here used the extracted core with the shaper side as schematics, through
+copies of the sign-off decks with a probe or two added.
+
+Correction range short at slow_cold
+   The hold voltage reaches SUM through a PMOS follower, whose gate-source voltage is the floor
+   of the correction out of SUM. With the follower at 8/1 um and 1 uA the floor at slow_cold was
+   0.24 uA, against the 0.35 uA that the leakage and mismatch ask for. At 24/0.5 um it was
+   0.351 uA, still on the edge, and at 48/0.5 um it is 0.38 uA (scratch runs with the hold node
+   forced to VSS, and to VDD for the other end, which gives at least 0.33 uA into SUM at
+   fast_hot). The preset's replica devices were scaled with it.
+
+Hold node thrown to VDD at power-up
+   With BLH high from the start, the first holder charged its hold node to VDD within 30 us,
+   because V1RF comes up through its low-pass over some 100 us while OUT sits above it. The
+   slow direction then needed most of a millisecond to bring it back, and the start-up row read
+   662 us at tt and 909 us at slow_cold (signoff sim startup). The hold node is now parked at a
+   preset near its working value until REF has passed about 0.6 V, the charging current is
+   capped at about 0.2 uA, and the transconductor's tail is switched off while parked.
+
+Start-up bump at slow_cold
+   Released as soon as REF was up, the holder met the CSA's own start-up at slow_cold: near
+   280 us the reset takes over, FOL falls by 0.9 V and OUT stands 24 mV above V1RF for some tens
+   of microseconds. The fast direction followed the bump and the slow one then took 200 us to
+   come back (scratch start-up runs). A start-up delay now holds the park for some 150 to 330 us
+   after REF is up. Its first current source, four long PMOS in series on BP, gave about 40 nA
+   and a 50 us delay that moved by a factor of two over the corners. The current is now taken
+   from IB through mirrors of equal length.
+
+Holder's share of the noise 6%
+   With a 0.1 uA tail, the holder's share of the output noise power was 6.0% at 250 ns and 5.4%
+   at 1 us at tt (signoff sim noise_fast and noise_slow), against 3%. The 1 MOhm resistor was
+   only 0.5% and 1.3% of it. The rest was the transconductor's input noise, which the loop puts
+   on OUT one to one up to its unity-gain frequency near 9 kHz. The tail is now 0.8 uA and the
+   pair twice as wide, which leaves the loop's gain and bandwidth where they were, and the
+   share is 1.8% and 2.6%.

@@ -7,6 +7,9 @@ was, what the design does about it and which bench or run covers it. Findings 1 
 the first review of the plan. R2-1 and R2-2 are the two cases of a second review that held.
 C1 to C6 come from the review of the first cut, which read its netlists, its CI logs, noise
 summaries and spectra and ran one crossing. P1 to P6 come from the review of the revised plan.
+F1 to F6 come from the review of the first release, which read its netlists, layout plot,
+datasheet and records and ran scratch sweeps on a copy, and S1 to S5 from the review of the
+second-release plan, by hand calculation.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +68,7 @@ summaries and spectra and ran one crossing. P1 to P6 come from the review of the
      - A RANGE change reconnected a floating, charged Ci segment and railed OUT.
      - minor
      - Ci is fixed. Idle Rd, Ri and compensation segments are shorted, never floating.
-     - a RANGE-switch run, not built yet (listed in signoff/pending)
+     - range_switch at every corner, rows range_switch_peak and range_switch_excursion
    * - 9
      - The peaking time reaches 0.74 of nominal at fast_cold with the passives' spread.
      - minor
@@ -180,3 +183,94 @@ summaries and spectra and ran one crossing. P1 to P6 come from the review of the
      - Mpz has 40 units a position and Magic extracts each unit, 610 devices in all. The
        start-up bench's maximum step is as coarse as its judged nodes allow.
      - CI wall time printed by .ci/run
+   * - F1
+     - The OUT baseline carried the pole-zero copy's N times the leakage through Ri (2.2 mV per nA
+       at 250 ns, 9.2 mV per nA at 1 us), spread by 3.1 mV rms with mismatch and followed VDD
+       below 10 kHz, about 30 times the noise at OUT for a threshold shared by a tile.
+     - serious
+     - The baseline holder (cells/baseline_holder.spice, pin BLH) servoes OUT to V1RF with a
+       current into SUM, so X keeps IN's level. The fixture drives BLH high, so every row is met
+       with the holder on.
+     - baseline (baseline_leak), baseline_mismatch, blh_burst, and every other row with BLH high
+   * - F2
+     - VDD reached OUT at +19 dB near 1 MHz (250 ns) and +17 dB near 100 kHz (1 us), because M1's
+       source is VDD while Cdet returns to VSS.
+     - serious
+     - No on-chip filter fits M1's current in the window. The supply record, the supply noise
+       that keeps the noise budget and the application's remedy belong to the datasheet.
+     - not built in this step: the supply record (make supply) comes with the model and the
+       records for the new modes
+   * - F3
+     - The leakage range was unstated. The 20 fC peak held within 2% up to 3 nA at fast_hot and
+       fell 6% at 5 nA.
+     - minor
+     - The fixture's leakage is a parameter (default 1 nA, shot-noise resistor 2kT/(qI), held at
+       its 1 pA value with a scaled copy below that), and the channel states 0 to 3 nA.
+     - baseline (leak_peak) at every corner, both ranges; the record to 10 nA comes with the
+       model and the records for the new modes
+   * - F4
+     - The model's knee was fitted from one large pulse, so its INL at fast_hot read 1.31%
+       against the transistors' 0.77%.
+     - minor
+     - Fit the knee from two large pulses and carry the new modes in the model.
+     - not built in this step: the model is unchanged, and model_peak is run with the holder on
+   * - F5
+     - make tran and make noise ran at any VDD and temperature, 3.3 V included, without a word. A
+       negative charge (Q=-20f) gave argparse's "expected one argument", and VIEW=extracted
+       before make pex only said that a file could not be read.
+     - minor
+     - slota.bench refuses a VDD outside 1.62 to 1.98 V or a temperature outside -20 to 85 C
+       with a message that names the range, unless --outside-range (make ALLOW_OUTSIDE=1) is
+       given. The Makefile passes --q=$(Q), and a charge that is not a positive number, -20f as
+       well as garbage, is refused because electrons are given as a positive charge. A missing
+       build/extracted/csa_core.spice asks for make pex first, with exit status 2 and no
+       simulation.
+     - tests/test_bench.py: test_outside_the_range_is_refused,
+       test_both_limits_are_named_together, test_override_runs_outside_the_range,
+       test_ends_of_the_range_are_accepted, test_charge_must_be_positive,
+       test_negative_or_garbled_charge_stops_the_bench, test_missing_extraction_asks_for_make_pex
+   * - F6
+     - This table still listed finding 8's RANGE-switch run as not built, and the datasheet
+       labelled the shaper amplifier's phase margin "extracted core" although the amplifier is a
+       schematic.
+     - minor
+     - Finding 8 names the range_switch bench and its rows. slota/datasheet.py labels shaper_pm
+       as the schematic shaper amplifier, with the core's view of the run around it.
+     - the Covered by cell of finding 8; the shaper_pm view label in slota/datasheet.py, with
+       test_shaper_margin_names_the_schematic_amplifier in tests/test_datasheet.py
+   * - S1
+     - Starting at the end of its range, the holder of the plan could not settle inside the
+       500 us start-up row, with a unity-gain frequency under 1 kHz.
+     - serious
+     - The hold node is parked at a preset (REF less the buffer's gate-source voltage, less
+       0.05 to 0.27 V) until REF has come up and a start-up delay of some 150 to 330 us has run
+       out, so OUT starts a few millivolts above V1RF and settles in the fast direction. The
+       loop's unity-gain frequency is 8.8 and 9.1 kHz at tt in the two ranges.
+     - startup at every corner with BLH high; blh_loop (blh_pm) in both ranges at every corner
+   * - S2
+     - A class-A correction stage of plus and minus 0.5 uA would add 83 e at 1 us.
+     - serious
+     - The correction is a 1 MOhm poly resistor from a buffered hold voltage, spanning at least
+       0.38 uA out of SUM and 0.33 uA into it at every corner. The transconductor's own noise
+       reaches OUT inside the loop's bandwidth, so its tail runs at 0.8 uA.
+     - noise_fast and noise_slow (blh_noise_share_250ns, blh_noise_share_1us); the enc rows
+   * - S3
+     - A transconductor whose linear range holds a 24 mV pulse acts as a linear high-pass, and a
+       100 kcps train would raise the baseline by about 1 mV.
+     - serious
+     - The first stage's gain of about 60 narrows the linear range at OUT to about a millivolt.
+       Above it the charging current grows exponentially up to 0.2 uA, and below it the hold
+       node is discharged by a fixed sink of 3 to 14 nA, scaled with RANGE.
+     - blh_burst
+   * - S4
+     - One 100 fF MIM unit moves by 13.9% at the cap corners and mismatches by 0.41% rms.
+     - minor
+     - Cinj is two Cf-sized units in series (cells/cal_inject.spice), and cal_match is taken on
+       each sample's ratio of the CAL peak to its detector twin.
+     - calibration (cal_ratio_typical, cal_ratio, cal_isolation), cal_match
+   * - S5
+     - The holder follows V1RF, so slow supply motion still moves the baseline one to one.
+     - minor
+     - The design claims no supply rejection from the holder.
+     - not built in this step: the supply record with BLH high and low comes with the model and
+       the records for the new modes

@@ -23,6 +23,8 @@ CELLS = ROOT / "cells"
 CONFIG = ROOT / "signoff" / "slota.toml"
 EXTRACTED_CORE = ROOT / "build" / "extracted" / "csa_core.spice"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
+VDD_RANGE = (1.62, 1.98)
+TEMP_RANGE = (-20.0, 85.0)
 
 # the same start-up lines that sign-off gives ngspice for this kit
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
@@ -33,10 +35,22 @@ class BenchError(Exception):
 
 
 def charge(text: str) -> float:
-    match = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)([fpn]?)c?", text.strip().lower())
-    if not match:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a charge such as 20f")
+    match = re.fullmatch(r"\+?((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)([fpn]?)c?", text.strip().lower())
+    if not match or float(match[1]) == 0.0:
+        raise argparse.ArgumentTypeError(
+            f"{text!r} is not a positive charge such as 20f; the channel collects electrons, "
+            "and their charge is given as a positive number")
     return float(match[1]) * {"f": 1e-15, "p": 1e-12, "n": 1e-9, "": 1.0}[match[2]]
+
+
+def outside_range(vdd: float, temp: float) -> list[str]:
+    """Each of VDD and temperature that lies outside the channel's specified range."""
+    problems = []
+    if not VDD_RANGE[0] <= vdd <= VDD_RANGE[1]:
+        problems.append(f"VDD {vdd:g} V is outside {VDD_RANGE[0]:g} to {VDD_RANGE[1]:g} V")
+    if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+        problems.append(f"temperature {temp:g} C is outside {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+    return problems
 
 
 def kit_library() -> Path:
@@ -157,11 +171,23 @@ def main(argv=None) -> int:
     parser.add_argument("--q", type=charge, default=charge("20f"), help="charge for tran, such as 20f")
     views = parser.add_mutually_exclusive_group()
     views.add_argument("--extracted", action="store_true",
-                       help=f"simulate the extracted csa_core, {EXTRACTED_CORE.relative_to(ROOT)}")
+                       help=f"simulate the extracted csa_core, {os.path.relpath(EXTRACTED_CORE, ROOT)}")
     views.add_argument("--core", type=Path,
                        help="a csa_core netlist in place of cells/csa_core.spice")
+    parser.add_argument("--outside-range", action="store_true",
+                        help="run a VDD or temperature outside the specified range")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "run")
     args = parser.parse_args(argv)
+
+    problems = outside_range(args.vdd, args.temp)
+    if problems and not args.outside_range:
+        print(f"bench error: {' and '.join(problems)}, where the channel is specified; "
+              "give --outside-range (make ALLOW_OUTSIDE=1) to run it anyway", file=sys.stderr)
+        return 2
+    if args.extracted and not EXTRACTED_CORE.is_file():
+        print(f"bench error: no extracted core at {os.path.relpath(EXTRACTED_CORE, ROOT)}; "
+              "run make pex first, which draws, checks and extracts it", file=sys.stderr)
+        return 2
 
     core = EXTRACTED_CORE if args.extracted else (args.core or CELLS / "csa_core.spice")
     bench = f"{'pulse' if args.what == 'tran' else 'noise'}_{args.peaking}"

@@ -46,14 +46,24 @@ EXTRA_FIGURES = {"range_switch": {"settle_fast_to_slow_us": "us", "settle_slow_t
 
 RANGE_NAMES = {"fast": "250 ns", "slow": "1 us", "0": "250 ns", "1": "1 us"}
 VIEW_NAMES = {"extracted": "extracted core", "schematic": "schematic", "model": "model"}
+# loop rows whose probed block is a schematic whatever the view of the core
+LOOP_BLOCKS = {"shaper_pm": "shaper amplifier", "blh_pm": "baseline holder"}
 
 PINS = (
     ("IN", "input", "DC level set by the CSA, one source-gate voltage of M1 below VDD",
      "Detector anode. The detector's electrons leave through this pin."),
-    ("OUT", "output", "baseline near V1R, falling by about 5 mV/fC",
+    ("OUT", "output", "baseline near V1R (at V1RF with BLH high), falling by about 5 mV/fC",
      "Shaper output, designed for 2 pF of load (the next stage and its routing)."),
     ("RANGE", "input", "CMOS, 0 or VDD",
      "Peaking time: 0 selects 250 ns, 1 selects 1 us. Static during a measurement."),
+    ("BLH", "input", "CMOS, 0 or VDD",
+     "Baseline holder: 1 holds the OUT baseline at V1RF, 0 disconnects the holder and gives the "
+     "first release's channel."),
+    ("CAL", "input", "0 to 0.4 V",
+     "Test-charge line. While CAL_EN is high, a falling step of V injects 100 fF times V into IN."),
+    ("CAL_EN", "input", "CMOS, 0 or VDD",
+     "Injector enable: 1 connects the injector to CAL, 0 ties it to VSS so that a step on a "
+     "shared CAL line injects nothing."),
     ("IREF", "input", "10 uA pushed into the pin",
      "Bias reference for the whole channel."),
     ("VDD", "supply", "1.62 to 1.98 V", "Supply."),
@@ -89,6 +99,29 @@ CHARACTERISTICS = (
      "1 us to 250 ns, within 1 mV of the new baseline", 2),
     ("Peak error after a RANGE change", "range_switch_peak", {}, "20 fC, 20 us after the change", 3),
     ("OUT excursion after a RANGE change", "range_switch_excursion", {}, "", 1),
+    ("20 fC peak change with leakage", "leak_peak", {"range_slow": "0"},
+     "250 ns, 0 and 3 nA against 1 nA, BLH high", 2),
+    ("20 fC peak change with leakage", "leak_peak", {"range_slow": "1"},
+     "1 us, 0 and 3 nA against 1 nA, BLH high", 2),
+    ("OUT baseline spread with leakage", "baseline_leak", {"range_slow": "0"},
+     "250 ns, 0, 1 and 3 nA, BLH high", 2),
+    ("OUT baseline spread with leakage", "baseline_leak", {"range_slow": "1"},
+     "1 us, 0, 1 and 3 nA, BLH high", 2),
+    ("OUT baseline less V1RF", "baseline_mismatch", {}, "250 ns, BLH high, mismatch run", 2),
+    ("Baseline holder loop phase margin", "blh_pm", {"range_slow": "0"}, "250 ns", 1),
+    ("Baseline holder loop phase margin", "blh_pm", {"range_slow": "1"}, "1 us", 1),
+    ("Baseline shift in a pulse train", "blh_burst", {}, "250 ns, 100 kcps of 4.85 fC, BLH high", 2),
+    ("Baseline holder share of the output noise power", "blh_noise_share_250ns", {}, "250 ns", 2),
+    ("Baseline holder share of the output noise power", "blh_noise_share_1us", {}, "1 us", 2),
+    ("Conversion gain with BLH low", "blh_off_gain", {}, "250 ns, 20 fC", 3),
+    ("Peaking time with BLH low", "blh_off_tpeak_250ns", {}, "250 ns", 1),
+    ("Peaking time with BLH low", "blh_off_tpeak_1us", {}, "1 us", 0),
+    ("Test charge against detector charge", "cal_ratio_typical", {},
+     "250 ns, worst of the 0.05, 0.2 and 0.4 V CAL steps", 3),
+    ("Test charge against detector charge", "cal_ratio", {},
+     "250 ns, worst of the 0.05, 0.2 and 0.4 V CAL steps, over the corners", 3),
+    ("Test charge spread", "cal_match", {}, "250 ns, 0.2 V CAL step, mismatch run", 4),
+    ("OUT move after a CAL step with CAL_EN low", "cal_isolation", {}, "250 ns, 0.4 V step", 3),
     ("Model 20 fC peak against the transistors", "model_peak", {"range_slow": "0"}, "250 ns", 2),
     ("Model 20 fC peak against the transistors", "model_peak", {"range_slow": "1"}, "1 us", 2),
 )
@@ -217,9 +250,9 @@ def draw_block_diagram(path: Path) -> None:
     import matplotlib.pyplot as plt
     from matplotlib.patches import FancyArrowPatch, FancyBboxPatch
 
-    figure, axes = plt.subplots(figsize=(9.0, 3.9), dpi=100)
-    axes.set_xlim(0, 100)
-    axes.set_ylim(0, 44)
+    figure, axes = plt.subplots(figsize=(9.0, 5.4), dpi=100)
+    axes.set_xlim(0, 102)
+    axes.set_ylim(0, 61)
     axes.axis("off")
 
     def box(x, y, width, height, title, lines=(), color="#dbe8f5"):
@@ -276,6 +309,21 @@ def draw_block_diagram(path: Path) -> None:
     arrow((72, 11.4), (72, 21.6), dashed=True)
     arrow((76, 11.4), (90, 23.6), dashed=True)
     axes.text(82.5, 13.5, "transmission gates", fontsize=6.8, ha="left")
+
+    box(19, 45, 21, 11, "Test-charge injector", ("Cinj 100 fF, two MIM units",
+                                                 "transmission gate to CAL"))
+    pin(12, 53, "CAL")
+    arrow((12.4, 53), (18.6, 53))
+    pin(4, 47, "CAL_EN")
+    arrow((4.4, 47), (18.6, 47), dashed=True)
+    axes.plot([20.5, 20.5, 17.3], [44.6, 42.5, 42.5], color="0.15", linewidth=0.9)
+    arrow((17.3, 42.5), (17.3, 31.3), "Cinj", offset=(-2.2, 0))
+    box(64, 45, 16, 11, "Baseline holder", ("servo to V1RF", "hold node preset at start"))
+    pin(72, 59, "BLH")
+    arrow((72, 58.6), (72, 56.4), dashed=True)
+    axes.plot([98.9, 101, 101], [19, 19, 50.5], color="0.15", linewidth=0.9)
+    arrow((101, 50.5), (80.4, 50.5))
+    arrow((72, 44.6), (72, 39.4), "correction into SUM", offset=(7.5, -1.0))
 
     figure.text(0.01, 0.01, "SLOTA channel, drawn by python -m slota.datasheet", fontsize=6,
                 color="0.35")
@@ -401,7 +449,14 @@ def characteristics(signoff, limits: dict[str, str]) -> tuple[list[str], list[st
             lines.append(f"| {parameter} | {conditions} | | | | | {limit} | not measured in this run |")
             continue
         unit = rows[0]["unit"] if rows[0]["unit"] != "-" else ""
-        view = ", ".join(sorted({VIEW_NAMES.get(row["view"], row["view"]) for row in rows}))
+        views = sorted({VIEW_NAMES.get(row["view"], row["view"]) for row in rows})
+        view = ", ".join(views)
+        if row_name in LOOP_BLOCKS:
+            # The record's view is that of csa_core. These loops probe a schematic block, so the
+            # core is only the channel around it.
+            around = [name for name in views if name != "schematic"]
+            view = f"schematic {LOOP_BLOCKS[row_name]}"
+            view += f" with the {', '.join(around)}" if around else ""
         samples = [row for row in rows if row["at"].sample is not None]
         if samples:
             values = [row["value"] for row in samples]
@@ -412,14 +467,19 @@ def characteristics(signoff, limits: dict[str, str]) -> tuple[list[str], list[st
         else:
             by_corner = {row["at"].corner: row["value"] for row in rows}
             typical = number(by_corner["tt"], digits) if "tt" in by_corner else ""
+            statistic = rows[0]["at"].statistic
             if len(by_corner) > 1:
                 low_corner = min(by_corner, key=by_corner.get)
                 high_corner = max(by_corner, key=by_corner.get)
                 low_text = f"{number(by_corner[low_corner], digits)} ({low_corner})"
                 high_text = f"{number(by_corner[high_corner], digits)} ({high_corner})"
+                if statistic:
+                    conditions = f"{conditions}, {statistic}" if conditions else statistic
             else:
                 low_text = high_text = ""
-                conditions = conditions + ", " + next(iter(by_corner)) if conditions else next(iter(by_corner))
+                where = next(iter(by_corner))
+                where = f"{statistic} at {where}" if statistic else where
+                conditions = f"{conditions}, {where}" if conditions else where
         lines.append(f"| {parameter} | {conditions} | {low_text} | {typical} | {high_text} | "
                      f"{unit} | {limit} | {view} |")
     return lines, unmeasured
@@ -466,7 +526,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
         f"height measures the charge, about {gain:.2f} mV/fC at tt. The RANGE pin selects a peaking "
         "time of 250 ns or 1 us at nearly the same gain. The channel runs from 1.62 to 1.98 V and "
         "from -20 to 85 C, and takes its bias from a 10 uA reference current on IREF. Its noise is "
-        "specified at a 1 pF detector with 1 nA of leakage.")
+        "specified at a 1 pF detector with 1 nA of leakage. BLH turns on a baseline holder that "
+        "keeps OUT at its reference, and CAL with CAL_EN injects a test charge into IN.")
     add("")
     add("## Block diagram")
     add("")
@@ -479,7 +540,10 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "differentiator's capacitor Cd. The shaper amplifier is a two-stage Miller amplifier "
         "with Ri and Ci in feedback, followed by a passive output pole (Ro, Co) that limits the "
         "noise bandwidth. RANGE switches segments of Rd, Ri and Ro through transmission gates. "
-        "The bias tree mirrors IREF into every branch, and its gate lines are filtered.")
+        "The bias tree mirrors IREF into every branch, and its gate lines are filtered. While BLH "
+        "is high, the baseline holder compares OUT with V1RF and returns a slow correction current "
+        "to the shaper's summing node. The test-charge injector couples CAL to IN through Cinj "
+        "while CAL_EN is high.")
     add("")
     add("## Pins")
     add("")
@@ -501,9 +565,9 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("")
     add(f"The figures below come from `signoff run {config}` at commit {run_commit_name} "
         f"({run_date}), which ended {verdict}. In that run the CSA core was simulated from its "
-        "extracted layout (capacitance only), and the bias tree, shaper and RANGE decoder as "
-        "schematics. Each ENC figure is an untrimmed .noise estimate: the output noise from 1 Hz "
-        "to 1 GHz over the peak of a 1 fC pulse. Min and Max give the corner where they occur.")
+        "extracted layout (capacitance only), and the other blocks as schematics. Each ENC "
+        "figure is an untrimmed .noise estimate: the output noise from 1 Hz to 1 GHz over the "
+        "peak of a 1 fC pulse. Min and Max give the corner where they occur.")
     add("")
     out.extend(table)
     add("")
@@ -525,10 +589,11 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("### Detector leakage")
     add("")
     add("The reset stack carries the detector's DC leakage from IN to the CSA output, and IN "
-        "sits a little below the output by the stack's drop. Every figure here was simulated "
-        "with the specification's 1 nA of leakage and its shot noise, and no other leakage "
-        "current has been simulated. Note that a larger leakage lowers the reset's resistance, "
-        "so the CSA decays faster and the leakage adds more shot noise.")
+        "sits a little below the output by the stack's drop. The channel is specified for 0 to "
+        "3 nA of leakage. Every figure here was simulated with 1 nA and its shot noise, except the "
+        "leakage rows of the table above, which compare the 20 fC peak and the OUT baseline at 0, "
+        "1 and 3 nA with BLH high. Note that a larger leakage lowers the reset's resistance, so "
+        "the CSA decays faster and the leakage adds more shot noise.")
     add("")
     add("### Reference current")
     add("")
@@ -536,6 +601,26 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "the source with 1 MOhm and 2 pF, and every figure here was made with that reference. "
         "The bias tree mirrors this current into every branch of the channel, and its filtered "
         "gate lines set the start-up time in the table above.")
+    add("")
+    add("### Baseline holder")
+    add("")
+    add("With BLH high, the holder compares OUT with V1RF and feeds a slow correction current "
+        "into the shaper's summing node, so the OUT baseline is held at V1RF. Its gain is much "
+        "larger while OUT is above V1RF than below it, so the negative-going pulses move the "
+        "correction little. At power-up the hold node is preset near its working value while the "
+        "reference comes up. With BLH low the correction is disconnected and the hold node is "
+        "parked, which gives the first release's channel. The testbenches drive BLH through "
+        "1 kOhm.")
+    add("")
+    add("### Test charge")
+    add("")
+    add("The injector couples CAL to IN through Cinj, 100 fF made of two MIM units of Cf's size "
+        "in series, so the test charge tracks Cf. With CAL_EN high, a falling step of V on CAL "
+        "injects 100 fF times V with the sign of the detector's electrons (a 0.2 V step stands "
+        "for 20 fC). CAL must stay between 0 and 0.4 V, and the testbenches drive it from 50 Ohm "
+        "with 5 ns edges. With CAL_EN low the injector's far plate is held at VSS, so a step on a "
+        "CAL line shared by several channels injects nothing into a disabled one. The testbenches "
+        "hold CAL_EN low except in the calibration runs.")
     add("")
     add("### Changing the range")
     add("")
@@ -629,8 +714,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
     layout_commit = (_git("log", "-1", "--format=%h", "--", str(layout)).strip()
                      if layout.is_relative_to(ROOT) else "")
     add("The CSA core is drawn by a klayout.db script on the kit's layers, and checked by Magic "
-        "DRC, netgen LVS and extraction. The bias tree, shaper and RANGE decoder are not drawn, "
-        "and every figure here simulates them as schematics. The picture is made by make layout-png"
+        "DRC, netgen LVS and extraction. The other blocks are not drawn, and every figure "
+        "here simulates them as schematics. The picture is made by make layout-png"
         + (f" and was last committed at {layout_commit}." if layout_commit else ", and is not committed."))
     add("")
     text = "\n".join(out)

@@ -2,6 +2,8 @@
 
 from __future__ import annotations
 
+import argparse
+import re
 import sys
 from dataclasses import dataclass
 
@@ -13,6 +15,7 @@ from slota.waveform import (InputError, Parser, Report, check_trace, finite_floa
 
 FEMTO = 1e-15
 POLARITIES = {"negative": -1.0, "positive": 1.0}
+PREFIX = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)?\Z")
 
 
 @dataclass(frozen=True)
@@ -104,6 +107,12 @@ def measure(time, value, start: float, charge: float, polarity: str = "negative"
                  amplitude=expected * excursion + 0.0, charge=float(charge), undershoot=undershoot)
 
 
+def figure_prefix(text: str) -> str:
+    if not PREFIX.match(text):
+        raise argparse.ArgumentTypeError(f"not the start of a figure name: {text!r}")
+    return text
+
+
 def parser() -> Parser:
     p = Parser(prog="python -m slota.pulse", description=__doc__.split("\n\n")[0])
     p.add_argument("file", help="transient wrdata file: time, then the output column(s)")
@@ -114,6 +123,8 @@ def parser() -> Parser:
                    help="expected direction of the output (default: negative, OUT falls)")
     p.add_argument("--extracted", metavar="CELL",
                    help="tpeak_ns binds on this cell's extracted view (e.g. csa_core)")
+    p.add_argument("--prefix", type=figure_prefix, default="",
+                   help="text in front of every figure name (e.g. fast_)")
     return p
 
 
@@ -121,11 +132,12 @@ def compute(args) -> Report:
     table = read_table(args.file, min_rows=2)
     name, value = table.pick(args.column, default="out")
     pulse = measure(table.scale, value, args.start, args.charge, args.polarity)
+    prefix = args.prefix
     report = Report()
-    report.figure("peak_mv", pulse.peak_mv)
-    bound_figure(report, "tpeak_ns", pulse.tpeak_ns, args.extracted)
-    report.figure("gain_mv_fc", pulse.gain_mv_fc)
-    report.figure("undershoot_pct", pulse.undershoot_pct)
+    report.figure(prefix + "peak_mv", pulse.peak_mv)
+    bound_figure(report, prefix + "tpeak_ns", pulse.tpeak_ns, args.extracted)
+    report.figure(prefix + "gain_mv_fc", pulse.gain_mv_fc)
+    report.figure(prefix + "undershoot_pct", pulse.undershoot_pct)
     if pulse.amplitude <= 0:
         report.remark(f"column {name} never moves {args.polarity} from its baseline "
                       "more than it moves the other way: wrong polarity or no pulse")

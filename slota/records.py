@@ -5,6 +5,7 @@ from __future__ import annotations
 import csv
 import io
 import math
+import re
 import subprocess
 from dataclasses import dataclass
 from datetime import datetime, timezone
@@ -186,24 +187,39 @@ def write_record(path: str | Path, comments: Sequence[str], columns: Sequence[st
 
 # sign-off folders
 
+# signoff run and signoff sim both write this header
 SIGNOFF_COLUMNS = ("row", "where", "value", "unit", "netlist")
+# statistics that a signoff row can take over its mismatch samples
+STATISTICS = ("mean", "sigma", "sigma/mean", "3sigma")
+STATISTIC = re.compile(rf"(?:{'|'.join(map(re.escape, STATISTICS))}) of (\d+) samples")
 
 
 @dataclass(frozen=True)
 class Where:
-    """A 'where' field of signoff's values.csv: 'tt', 'tt cdet=0.5p', 'tt range_slow=0 sample 3'."""
+    """A 'where' field of signoff's values.csv.
+
+    A row judged on each run gives 'tt', 'tt cdet=0.5p' or 'tt range_slow=0 sample 3'. A row
+    judged on a statistic of its mismatch samples gives the point and the statistic, as in
+    'tt, sigma of 20 samples', and the statistic is kept whole ('sigma of 20 samples').
+    """
 
     corner: str
     params: tuple[tuple[str, str], ...] = ()
     sample: int | None = None
+    statistic: str | None = None
 
     def param(self, name: str) -> str | None:
         return dict(self.params).get(name)
 
 
 def parse_where(text: str, path: str = "values.csv") -> Where:
-    words = text.split()
-    if not words or "=" in words[0]:
+    point, comma, statistic = text.partition(", ")
+    if comma:
+        match = STATISTIC.fullmatch(statistic)
+        if not match or int(match[1]) < 2:
+            raise RecordError(f"{path}: where {text!r}: cannot read the statistic {statistic!r}")
+    words = point.split()
+    if not words or "=" in words[0] or "," in words[0]:
         raise RecordError(f"{path}: where {text!r} does not start with a corner")
     params, sample, rest = [], None, words[1:]
     while rest:
@@ -214,7 +230,9 @@ def parse_where(text: str, path: str = "values.csv") -> Where:
             params.append(tuple(word.split("=")))
         else:
             raise RecordError(f"{path}: where {text!r}: cannot read {word!r}")
-    return Where(words[0], tuple(params), sample)
+    if comma and sample is not None:
+        raise RecordError(f"{path}: where {text!r}: a statistic over samples names no sample")
+    return Where(words[0], tuple(params), sample, statistic or None)
 
 
 def read_signoff_values(path: str | Path) -> list[dict]:

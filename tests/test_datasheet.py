@@ -15,6 +15,10 @@ from slota.records import ROOT, RecordError, parse_record, read_record
 STAND_INS = ROOT / "tests" / "cases" / "datasheet" / "records"
 EXTRACTED_CORE = ROOT / "tests" / "cases" / "csa_core_extracted.spice"
 PLOTS = ("pulse.png", "enc_cdet.png", "linearity.png", "rate.png", "csa_core_layout.png")
+CHANNEL_PINS = ("IN", "OUT", "RANGE", "BLH", "CAL", "CAL_EN", "IREF", "VDD", "VSS")
+MODE_ROWS = ("leak_peak", "baseline_leak", "baseline_mismatch", "blh_pm", "blh_burst",
+             "blh_noise_share_250ns", "blh_noise_share_1us", "blh_off_gain", "blh_off_tpeak_250ns",
+             "blh_off_tpeak_1us", "cal_ratio_typical", "cal_ratio", "cal_match", "cal_isolation")
 
 
 def tiny_png(path):
@@ -52,12 +56,14 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     assert lines[1] == "# SLOTA charge-sensitive amplifier and shaper"
     for heading in ("## Block diagram", "## Pins", "## Operating conditions",
                     "## Electrical characteristics", "## Application notes", "### Detector polarity",
-                    "### Detector leakage", "### Reference current", "## Pulse shape",
+                    "### Detector leakage", "### Reference current", "### Baseline holder",
+                    "### Test charge", "## Pulse shape",
                     "## Noise against detector capacitance", "## Linearity", "## Counting rate",
                     "## Model", "## Layout"):
         assert heading in lines, heading
-    for name in ("IN", "OUT", "RANGE", "IREF", "VDD", "VSS"):
-        assert any(line.startswith(f"| {name} | ") for line in lines), name
+    pin_lines = [line.split(" | ")[0][2:] for line in lines
+                 if line.startswith("| ") and line.split(" | ")[0][2:] in CHANNEL_PINS]
+    assert tuple(pin_lines) == CHANNEL_PINS
     for picture in ("block_diagram.png", "pulse.png", "enc_cdet.png", "linearity.png", "rate.png",
                     "csa_core_layout.png"):
         assert f"]({picture})" in text
@@ -67,6 +73,15 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     assert any(line.startswith("| OUT settling after a RANGE change | 250 ns to 1 us") and "| 1.95 |" in line
                for line in lines)
     assert "at commit 0123abc (2026-01-01T00:00Z), which ended SIGNOFF OPEN" in text
+    assert ("| OUT baseline less V1RF | 250 ns, BLH high, mismatch run, sigma of 20 samples at tt |  | "
+            "0.47 |  | mV | at most 1 | extracted core |") in lines
+    assert ("| Test charge spread | 250 ns, 0.2 V CAL step, mismatch run, sigma/mean of 20 samples at tt "
+            "|  | 0.0021 |  |  | at most 0.005 | extracted core |") in lines
+    assert ("| Test charge against detector charge | 250 ns, worst of the 0.05, 0.2 and 0.4 V CAL steps, "
+            "over the corners | 0.912 (slow_cold) | 1.003 | 1.071 (fast_hot) |  | 0.84 to 1.16 | "
+            "extracted core |") in lines
+    assert ("| Baseline holder loop phase margin | 1 us, tt |  | 81.4 |  | deg | at least 60 | "
+            "schematic baseline holder with the extracted core |") in lines
     assert "Not measured in the recorded run: Model 20 fC peak" in text
     assert "| ENC, 1 us (e rms) | 148.0 | 151.8 | 178.2 |" in lines
     assert "| tt | 1 us | -102.62 | 971.3 | 5.131 | 1.2251 | extracted core |" in lines
@@ -173,11 +188,52 @@ def test_minimum_and_maximum_in_either_order(order):
     assert "| ENC | 1 us, 1 pF detector with 1 nA leakage | 138.9 (fast_cold) | 151.8 | 166.9 (slow_hot) |" in lines[3]
 
 
+@pytest.mark.parametrize("core, label", [("extracted", "schematic shaper amplifier with the extracted core"),
+                                         ("schematic", "schematic shaper amplifier")])
+def test_shaper_margin_names_the_schematic_amplifier(core, label):
+    text = "# test\nrow,where,value,unit,netlist,view\n"
+    text += f"shaper_pm,tt range_slow=0,90.4,deg,schematic,{core}\n"
+    text += f"csa_pm,tt cdet=0.5p,72.9,deg,schematic,{core}\n"
+    record = parse_record(text, "signoff_slota.csv", datasheet.SIGNOFF_COLUMNS, ("value",))
+    for row in record.rows:
+        row["at"] = datasheet.parse_where(row["where"])
+    lines, _ = datasheet.characteristics(record, {})
+    shaper = next(line for line in lines if line.startswith("| Shaper amplifier phase margin | 250 ns"))
+    assert shaper.endswith(f"| {label} |")
+    csa = next(line for line in lines if line.startswith("| CSA loop phase margin | 0.5 pF"))
+    assert csa.endswith(f"| {datasheet.VIEW_NAMES[core]} |")
+
+
 def test_pins_follow_the_channel(monkeypatch, workspace):
     records, doc = workspace
     monkeypatch.setattr(datasheet, "PINS", datasheet.PINS[:-1])
-    with pytest.raises(DatasheetError, match="the channel's pins are IN OUT RANGE IREF VDD VSS"):
+    with pytest.raises(DatasheetError, match=f"the channel's pins are {' '.join(CHANNEL_PINS)}, "
+                                             f"and the pin table has {' '.join(CHANNEL_PINS[:-1])}$"):
         build(records, doc)
+
+
+def test_every_mode_row_is_in_the_table_with_its_limit():
+    tabled = {row_name for _, row_name, *_ in datasheet.CHARACTERISTICS}
+    limits = datasheet.spec_limits()
+    for name in MODE_ROWS:
+        assert name in tabled, name
+        assert limits.get(name), name
+
+
+def test_mode_rows_missing_from_the_record_are_named(workspace):
+    records, doc = workspace
+    path = records / "signoff_slota.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if not line.startswith(("blh_", "cal_match,"))))
+    text = build(records, doc)
+    assert ("| Baseline holder loop phase margin | 250 ns | | | | | at least 60 | "
+            "not measured in this run |") in text.splitlines()
+    assert "| Test charge spread | 250 ns, 0.2 V CAL step, mismatch run | | | | | at most 0.005 |" in text
+    unmeasured = next(line for line in text.splitlines() if line.startswith("Not measured"))
+    for words in ("Baseline holder loop phase margin (1 us)", "Baseline shift in a pulse train",
+                  "Peaking time with BLH low (1 us)", "Test charge spread"):
+        assert words in unmeasured, words
+    assert "Test charge against detector charge" not in unmeasured
 
 
 # record of a sign-off run
@@ -257,6 +313,21 @@ def test_record_signoff_refuses_a_run_older_than_every_commit(tmp_path):
     os.utime(run / "report.json", (0, 0))
     with pytest.raises(RecordError, match="no commit made before the run"):
         datasheet.record_signoff(run, tmp_path / "out.csv")
+
+
+def test_record_signoff_keeps_rows_judged_on_a_statistic(tmp_path):
+    run = fake_run(tmp_path / "run")
+    path = run / "spec" / "values.csv"
+    path.write_text(path.read_text()
+                    + '"baseline_mismatch","tt, sigma of 20 samples",0.4712,mV,schematic\n'
+                    + 'cal_match,"tt, sigma/mean of 20 samples",0.00213,,schematic\n')
+    record = tmp_path / "signoff_slota.csv"
+    datasheet.record_signoff(run, record)
+    read = read_record(record, datasheet.SIGNOFF_COLUMNS, ("value",))
+    judged = {row["row"]: row for row in read.rows if row["row"] in ("baseline_mismatch", "cal_match")}
+    assert judged["baseline_mismatch"]["where"] == "tt, sigma of 20 samples"
+    assert judged["cal_match"]["value"] == 0.00213
+    assert judged["cal_match"]["unit"] == "-"
 
 
 def test_record_signoff_needs_the_figures_of_range_switch(tmp_path):

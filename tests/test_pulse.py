@@ -12,6 +12,7 @@ TAU = 250e-9
 AMP = 0.1      # V, 100 mV for 20 fC: 5 mV/fC
 CHARGE = 20e-15
 BASE = 0.9
+PLAIN = ["peak_mv", "tpeak_ns", "gain_mv_fc", "undershoot_pct"]
 
 
 @pytest.fixture
@@ -128,3 +129,54 @@ def test_module_runs(run_module, negative, bad_inputs):
     for kind in ("ragged", "missing"):
         run_module("slota.pulse", bad_inputs[kind], "--start", 0,
                    "--charge", CHARGE).assert_failed()
+
+
+# figure names with --prefix
+
+def test_prefix_goes_in_front_of_every_figure(cli, negative):
+    plain = cli(pulse.main, *args(negative))
+    fast = cli(pulse.main, *args(negative, "--prefix", "fast_"))
+    assert fast.code == 0, fast.err
+    assert list(plain.figures) == PLAIN
+    assert fast.figures == {f"fast_{name}": value for name, value in plain.figures.items()}
+    assert fast.figures["fast_gain_mv_fc"] == pytest.approx(5.0, rel=0.01)
+    assert fast.figures["fast_peak_mv"] == pytest.approx(-100.0, rel=0.01)
+
+
+def test_empty_prefix_changes_nothing(cli, negative):
+    plain = cli(pulse.main, *args(negative))
+    empty = cli(pulse.main, *args(negative, "--prefix", ""))
+    assert empty.out == plain.out
+
+
+def test_prefix_on_the_schematic_core(cli, negative):
+    run = cli(pulse.main, *args(negative, "--extracted", "csa_core", "--prefix", "slow_"))
+    assert run.code == 0, run.err
+    assert set(run.figures) == {"slow_peak_mv", "slow_tpeak_schematic_ns", "slow_gain_mv_fc",
+                                "slow_undershoot_pct"}
+    assert run.figures["slow_tpeak_schematic_ns"] == pytest.approx(250.0, rel=0.01)
+
+
+def test_prefix_on_the_extracted_core(cli, negative, cases, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cases / "csa_core_extracted.spice"))
+    run = cli(pulse.main, *args(negative, "--extracted", "csa_core", "--prefix", "fast_"))
+    assert run.code == 0, run.err
+    assert set(run.figures) == {"fast_peak_mv", "fast_tpeak_ns", "fast_gain_mv_fc",
+                                "fast_undershoot_pct"}
+
+
+@pytest.mark.parametrize("prefix", ["2fast_", "fast-", "fast ", "a=b"])
+def test_a_prefix_that_breaks_the_name_fails(cli, negative, prefix):
+    cli(pulse.main, *args(negative, "--prefix", prefix)).assert_failed()
+
+
+def test_a_missing_file_fails_with_a_prefix(cli, bad_inputs):
+    cli(pulse.main, *args(bad_inputs["missing"], "--prefix", "fast_")).assert_failed()
+    cli(pulse.main, *args(bad_inputs["ragged"], "--prefix", "fast_")).assert_failed()
+
+
+def test_module_runs(run_module, negative):
+    done = run_module("slota.pulse", *args(negative, "--prefix", "fast_"))
+    assert done.code == 0, done.err
+    assert done.figures["fast_tpeak_ns"] == pytest.approx(250.0, rel=0.01)
+    run_module("slota.pulse", *args(negative, "--prefix", "9_")).assert_failed()

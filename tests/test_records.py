@@ -90,3 +90,71 @@ def test_writer_refuses_what_the_reader_would():
         records.format_record([], COLUMNS, [])
     with pytest.raises(RecordError, match="one line"):
         records.format_record(["two\nlines"], COLUMNS, [("fast", 1.0, 2.0)])
+
+
+# where fields and values.csv of a signoff run
+
+@pytest.mark.parametrize("text, corner, params, sample, statistic", [
+    ("tt", "tt", (), None, None),
+    ("ss_hot cdet=0.5p", "ss_hot", (("cdet", "0.5p"),), None, None),
+    ("tt range_slow=0 sample 3", "tt", (("range_slow", "0"),), 3, None),
+    ("tt, sigma of 20 samples", "tt", (), None, "sigma of 20 samples"),
+    ("tt range_slow=1, sigma/mean of 20 samples", "tt", (("range_slow", "1"),), None,
+     "sigma/mean of 20 samples"),
+    ("ff_cold, 3sigma of 5 samples", "ff_cold", (), None, "3sigma of 5 samples"),
+])
+def test_where_is_read(text, corner, params, sample, statistic):
+    assert records.parse_where(text) == records.Where(corner, params, sample, statistic)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "does not start with a corner"),
+    ("cdet=1p", "does not start with a corner"),
+    ("tt sample", "cannot read 'sample'"),
+    ("tt the bounding box", "cannot read 'the'"),
+    ("tt, sigma of some samples", "cannot read the statistic 'sigma of some samples'"),
+    ("tt, sigma of 20", "cannot read the statistic"),
+    ("tt, sigma of 1 samples", "cannot read the statistic"),
+    ("tt, median of 20 samples", "cannot read the statistic"),
+    ("tt, sigma  of 20 samples", "cannot read the statistic"),
+    ("tt,sigma of 20 samples", "does not start with a corner"),
+    ("tt, sigma of 20 samples, sigma of 20 samples", "cannot read the statistic"),
+    (", sigma of 20 samples", "does not start with a corner"),
+    ("tt sample 3, sigma of 20 samples", "names no sample"),
+])
+def test_odd_where_fails(text, message):
+    with pytest.raises(RecordError, match=message):
+        records.parse_where(text)
+
+
+VALUES = ("row,where,value,unit,netlist\n"
+          "enc_250ns,tt,123.05,e rms,layout\n"
+          "undershoot_mismatch,tt range_slow=0 sample 1,0.42,% of peak,layout\n"
+          'baseline_mismatch,"tt, sigma of 20 samples",0.4712,mV,schematic\n'
+          'cal_match,"tt, sigma/mean of 20 samples",0.00213,,schematic\n')
+
+
+def test_signoff_values_carry_the_statistic(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    rows = records.read_signoff_values(path)
+    assert [row["row"] for row in rows] == ["enc_250ns", "undershoot_mismatch", "baseline_mismatch",
+                                            "cal_match"]
+    assert [row["at"].statistic for row in rows] == [None, None, "sigma of 20 samples",
+                                                     "sigma/mean of 20 samples"]
+    assert rows[1]["at"].sample == 1
+    assert rows[3]["value"] == 0.00213
+    assert rows[2]["where"] == "tt, sigma of 20 samples"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("row,where,value,unit,netlist\n", "row,where,value,unit\n", "expected the header"),
+    ("row,where,value,unit,netlist\n", "row,where,value,unit,netlist,view\n", "expected the header"),
+    ("sigma of 20 samples", "sigma of twenty samples", "line 4: where .* cannot read the statistic"),
+    ("0.00213", "nan", "line 5: value 'nan' is not a finite number"),
+])
+def test_garbled_signoff_values_fail(tmp_path, old, new, message):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES.replace(old, new))
+    with pytest.raises(RecordError, match=message):
+        records.read_signoff_values(path)

@@ -1,0 +1,21 @@
+SLOTA baseline holder through a 100 kcps train of 4.85 fC, 250 ns range
+.include ../cells/slota.spice
+.include fixture.spice
+.include supply.spice
+.param range_slow=0 q=0 qburst=4.85f tfirst=10u period=10u
+.option method=gear
+
+* train, shaped as the fixture's pulse and taking charge out of IN as it does
+iburst in 0 dc 0 pulse(0 {qburst/10n} {tfirst} 2n 2n 8n {period})
+
+* The 20 ns maximum step keeps the baseline between pulses exact and the peaks only roughly,
+* which is enough because the post script reads the baseline alone.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20n 312u
+let out = v(out)
+wrdata burst.txt out
+.endc
+.end

@@ -17,6 +17,7 @@ and the datasheet for integrators is [doc/datasheet.md](doc/datasheet.md).
       detector                                 +--- Mpz stack (gate VGP) X      +--[shaper amp]--+--Ro--+--o OUT
    1 pF, 1 nA leakage                                                              (+) V1R filtered      Co
   IREF o--[bias_tree]--> cascode and source gates, If, VGF, VGP, V1R      RANGE o--[range_buf]--> switches
+  CAL o--[cal_inject, gated by CAL_EN]--Cinj--> IN          OUT --[baseline_holder, on with BLH]--> (-) input
 ```
 
 Electrons make IN fall and CORE rise by Q/Cf, and OUT falls from a baseline near V1R. Each block
@@ -27,14 +28,39 @@ is one hand-written SPICE subcircuit in `cells/`, and `cells/slota.spice` is the
 | IN | analog input | detector anode |
 | OUT | analog output | shaper output, loaded by 2 pF |
 | RANGE | CMOS input | 0 selects 250 ns, 1 selects 1 us |
+| BLH | CMOS input | 1 turns the baseline holder on, 0 gives the first release's channel |
+| CAL | analog input | test-charge line, 0 to 0.4 V |
+| CAL_EN | CMOS input | 1 connects the test-charge injector to CAL |
 | IREF | current input | 10 uA from the bench reference |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+## Modes
+
+With BLH high, the baseline holder (`cells/baseline_holder.spice`) holds the OUT baseline at the
+reference line V1RF. It compares OUT with V1RF and feeds a slow correction current into the
+shaper's summing node. Its gain is much larger while OUT is above V1RF than below it, so the
+negative-going pulses barely move the correction. At power-up the hold node is preset near its
+working value while the reference comes up. With BLH low the correction is disconnected and the
+hold node is parked, which gives the first release's channel. The benches drive BLH high through
+1 kOhm.
+
+The test charge enters IN through Cinj (`cells/cal_inject.spice`), 100 fF made of two MIM units of
+Cf's size in series, so it tracks Cf. With CAL_EN high a transmission gate ties the injector to
+CAL, and a falling step of V on CAL injects 100 fF times V with the sign of the detector's
+electrons (a 0.2 V step stands for 20 fC). CAL stays between 0 and 0.4 V, and the benches drive it
+from 50 Ohm with 5 ns edges. With CAL_EN low the injector is held at VSS, so a step on a CAL line
+shared by several channels injects nothing into this one. The benches hold CAL_EN low except in
+the calibration runs.
+
+The detector leakage is the `leak` parameter of `benches/fixture.spice`, 1 nA with its shot noise
+by default. The channel is specified from 0 to 3 nA, and the baseline bench runs 0, 1 and 3 nA
+with the holder on.
+
 ## Results
 
-Every row of the specification is met at every corner, and `signoff run` on both configurations
-ends SIGNOFF PASS. The figures below come from one local run of `signoff run signoff/slota.toml`
-at commit 7a72dc4 (SIGNOFF PASS, 21.9 minutes on six jobs), recorded in
+Every row of the first release's specification is met at every corner, and `signoff run` on both
+configurations ends SIGNOFF PASS. The figures below come from one local run of `signoff run
+signoff/slota.toml` at commit 7a72dc4 (SIGNOFF PASS, 21.9 minutes on six jobs), recorded in
 `doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
 from its extraction by Magic (capacitance only), and the bias tree, shaper and range decoder as
 schematics. model_peak compares the Verilog-A model with that same netlist. The worst corner is
@@ -61,6 +87,23 @@ the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
 | range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | extracted core |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
 | m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.066, 0.217 | | extracted core |
+| leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | | | |
+| baseline_leak | at most 1 mV over 0, 1 and 3 nA | | | |
+| baseline_mismatch | sigma at most 1 mV, 20 samples at tt | | | |
+| blh_pm | at least 60 deg | | | |
+| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | | | |
+| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | | | |
+| blh_off_gain | 4.5 to 5.5 mV/fC at tt, BLH low | | | |
+| blh_off_tpeak_250ns | 175 to 350 ns at tt, BLH low | | | |
+| blh_off_tpeak_1us | 700 to 1400 ns at tt, BLH low | | | |
+| cal_ratio_typical | 0.99 to 1.01 at tt | | | |
+| cal_ratio | 0.84 to 1.16 | | | |
+| cal_match | sigma/mean at most 0.005, 20 samples at tt | | | |
+| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | | | |
+
+The rows from leak_peak on came with BLH, CAL and CAL_EN after the run at 7a72dc4. The committed
+record holds none of them yet, so their cells stay empty until `make record-signoff` copies a whole
+run that measured them.
 
 The same run caught both planted circuit slips (`tests/faults/`): a third Ci unit drops the gain
 to 3.56 mV/fC at slow_cold, and the Rd switch driven by the wrong phases of RANGE stretches the
@@ -164,8 +207,12 @@ algebra only. The detector's current into IN is integrated on Cf with the reset'
 tau_tail) and a soft limit at the top of the CSA window (knee vtop). The follower's step and the
 pole-zero's copy of the reset current, which reaches X through its own lag (tau_copy) and leaves
 a share `residue` of the decay, drive the differentiator tau_d. The shaper amplifier integrates
-with tau_i, the output pole adds tau_o, and RANGE picks the 250 ns or the 1 us set. The model has
-the channel's pins plus CORE, so it drops into the same fixture as the transistors.
+with tau_i, the output pole adds tau_o, and RANGE picks the 250 ns or the 1 us set. The module
+has IN, OUT, RANGE, IREF, VDD and VSS plus CORE, and the model card wraps it in a subcircuit with
+every pin of the channel, so it drops into the same fixture as the transistors. The card carries
+the pins BLH, CAL and CAL_EN, but it does not model the baseline holder or the test-charge
+injector yet. Nothing inside the card is connected to those three pins, so the model ignores BLH
+and a step on CAL injects no charge.
 
 `slota/model.py` fits it at one corner from two block runs through the kit's corner and the
 channel's netlist: the charge amplifier (extracted core) on its bias tree, with the differentiator
@@ -214,7 +261,9 @@ make datasheet
 time and undershoot of a 20 fC pulse at tt, 1.8 V, 27 C in the 250 ns range. It takes
 `CORNER=tt|ss|ff|sf|fs VDD=1.8 TEMP=27 RANGE=fast|slow Q=20f VIEW=schematic|extracted`.
 `make noise` takes the same variables and prints ENC with each main group's share of the output
-noise power. CORNER picks the kit's process corner with typical resistors and capacitors, while
+noise power. Both refuse a VDD outside 1.62 to 1.98 V or a temperature outside -20 to 85 C, where
+the channel is specified, unless `ALLOW_OUTSIDE=1` is given (`--outside-range` of `slota.bench`).
+CORNER picks the kit's process corner with typical resistors and capacitors, while
 signoff's corners move the passives as well. `VIEW=extracted` simulates
 `build/extracted/csa_core.spice` (written by `signoff extract signoff/csa_core.toml csa_core`)
 in place of the schematic core, and the first line of the output names the view that the
@@ -259,11 +308,11 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 
 | Path | Contents |
 |---|---|
-| `cells/` | csa_core, bias_tree, cr_diff, shaper_amp, shaper_fb, range_buf and the channel |
+| `cells/` | csa_core, bias_tree, cr_diff, shaper_amp, shaper_fb, range_buf, baseline_holder, cal_inject and the channel |
 | `benches/` | plain ngspice decks, one for each bench, with a shared fixture |
 | `layout/` | the klayout.db script that draws csa_core, and the script that plots it |
 | `model/` | the Verilog-A model |
-| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, bench runner, crossings table, model fit and bench, rate and linearity records, datasheet |
+| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, OUT baseline and 20 fC peak over 0, 1 and 3 nA of leakage, OUT baseline through a pulse train, test-charge to detector-charge ratios and CAL_EN isolation, bench runner, crossings table, model fit and bench, rate and linearity records, datasheet |
 | `signoff/` | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, records and plots, design review table, design notes |
 | `tests/` | pytest tests of the measurement scripts and the fit, their inputs in `tests/cases/`, and the planted faults (two circuit slips and one layout slip) in `tests/faults/` |
