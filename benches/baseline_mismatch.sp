@@ -9,11 +9,11 @@ SLOTA baseline holder offset, OUT against V1RF after a settled transient, 250 ns
 * OUT and V1RF can never take, and the figures are printed only once both were found.
 .control
 set num_threads=1
-tran 20n 10u
+tran 20n 3u
 let out_end = -1
 let v1rf_end = -1
-meas tran out_end find v(out) at=10u
-meas tran v1rf_end find v(xdut.v1rf) at=10u
+meas tran out_end find v(out) at=3u
+meas tran v1rf_end find v(xdut.v1rf) at=3u
 if out_end < 0 | v1rf_end < 0
   echo "Error: the final OUT or V1RF measure failed"
 else

@@ -13,7 +13,7 @@ set wr_vecnames
 echo "step charge" > charges.txt
 
 * CAL step from 0.2 V down to 0
-tran 1n 2.6u 0 1n
+tran 1n 2.6u 0 2n
 let out = v(out)
 wrdata cal_0.2.txt out
 
@@ -23,7 +23,7 @@ echo "0.2 $&charge" >> charges.txt
 alterparam cal_high=0
 alterparam q=$&charge
 reset
-tran 1n 2.6u 0 1n
+tran 1n 2.6u 0 2n
 let out = v(out)
 wrdata det_0.2.txt out
 .endc

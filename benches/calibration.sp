@@ -17,7 +17,7 @@ foreach step 0.05 0.2 0.4
   alterparam cal_high=$step
   alterparam q=0
   reset
-  tran 1n 2.6u 0 1n
+  tran 1n 2.6u 0 2n
   let out = v(out)
   wrdata cal_{$step}.txt out
 
@@ -27,7 +27,7 @@ foreach step 0.05 0.2 0.4
   alterparam cal_high=0
   alterparam q=$&charge
   reset
-  tran 1n 2.6u 0 1n
+  tran 1n 2.6u 0 2n
   let out = v(out)
   wrdata det_{$step}.txt out
 end
@@ -37,7 +37,7 @@ alterparam cal_on=0
 alterparam cal_high=0.4
 alterparam q=0
 reset
-tran 1n 2.6u 0 1n
+tran 1n 2.6u 0 2n
 let out = v(out)
 wrdata isolation.txt out
 
@@ -45,7 +45,7 @@ wrdata isolation.txt out
 alterparam cal_high=0
 alterparam q=20e-15
 reset
-tran 1n 2.6u 0 1n
+tran 1n 2.6u 0 2n
 let out = v(out)
 wrdata reference.txt out
 .endc

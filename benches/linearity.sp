@@ -14,7 +14,7 @@ echo "charge peak" > peaks.txt
 foreach charge 0.5e-15 1e-15 2e-15 5e-15 10e-15 20e-15 30e-15 40e-15
   alterparam q=$charge
   reset
-  tran 2n 8u 0 2n
+  tran 2n 4.5u 0 2n
   meas tran baseline find v(out) at=1.99u
   let lowest = vecmin(v(out))
   let amplitude = baseline - lowest

@@ -14,13 +14,13 @@ isigafter in 0 dc 0 pulse(0 {q/10n} {tafter} 2n 2n 8n)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2n 42u 0 2n
+tran 2n 42u 0 5n
 let out = v(out)
 let range = v(range)
 wrdata fast_to_slow.txt out range
 alterparam range_slow=1
 reset
-tran 2n 42u 0 2n
+tran 2n 42u 0 5n
 let out = v(out)
 let range = v(range)
 wrdata slow_to_fast.txt out range

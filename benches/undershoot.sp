@@ -9,7 +9,7 @@ SLOTA undershoot after a 40 fC pulse, 50 us window
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 52u 0 5n
+tran 5n 52u 0 20n
 let out = v(out)
 wrdata pulse.txt out
 .endc

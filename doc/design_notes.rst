@@ -495,12 +495,26 @@ Hold node thrown to VDD at power-up
 
 Start-up bump at slow_cold
    Released as soon as REF was up, the holder met the CSA's own start-up at slow_cold: near
-   280 us the reset takes over, FOL falls by 0.9 V and OUT stands 24 mV above V1RF for some tens
-   of microseconds. The fast direction followed the bump and the slow one then took 200 us to
-   come back (scratch start-up runs). A start-up delay now holds the park for some 150 to 330 us
-   after REF is up. Its first current source, four long PMOS in series on BP, gave about 40 nA
-   and a 50 us delay that moved by a factor of two over the corners. The current is now taken
-   from IB through mirrors of equal length.
+   280 us the reset takes over, FOL falls by 0.9 V and OUT stands some 20 mV above V1RF for a few
+   tens of microseconds. The fast direction followed the bump and the slow one needed until
+   about 650 us to come back (scratch start-up runs). A first start-up delay of some 50 to 90 us,
+   from a current source of four long PMOS in series on BP and then from IB, did not reach past
+   the bump, and with the hold capacitor raised to 15 pF (for the loop's phase margin) the
+   start-up row read 707 us at slow_cold (signoff run at cf81533). The delay's current is now
+   IB's through eight equal units in series into 3 pF, which holds the park for some 200 to
+   350 us after REF is up. At slow_cold the holder is then released after the bump, and OUT
+   settles with V1RF's own approach (scratch run, 433 us).
+
+Holder offset 2.2 mV rms
+   With an lvt pair of 2 x 20/2 um a side and an lvt load of 16/2 um, OUT less V1RF spread by
+   2.19 mV rms over 20 samples (signoff run, baseline_mismatch), against 1 mV. Single devices in
+   the same run conditions gave 0.84 mV rms for the lvt NMOS at 20/2 um and 1.68 mV rms for the
+   lvt PMOS at 16/2 um (scratch mismatch runs of 40 diodes), so the load dominated, with its
+   gm equal to the pair's in weak inversion. The pair is now standard-Vt at 2 x 40/2 um a side
+   (0.40 mV rms a device) and the load lvt at 64/8 um with about 100 kOhm in each source, and the
+   spread is 0.36 mV rms (signoff sim baseline_mismatch, tt). The degenerated load doubled the
+   loop's gain, so the hold capacitor went from 10 to 15 pF, which brought the worst phase margin
+   back from 64 to 72 degrees at fast_cold.
 
 Holder's share of the noise 6%
    With a 0.1 uA tail, the holder's share of the output noise power was 6.0% at 250 ns and 5.4%
@@ -509,3 +523,11 @@ Holder's share of the noise 6%
    on OUT one to one up to its unity-gain frequency near 9 kHz. The tail is now 0.8 uA and the
    pair twice as wide, which leaves the loop's gain and bandwidth where they were, and the
    share is 1.8% and 2.6%.
+
+Holder's share of the noise 3.1% at 1 us
+   The standard-Vt pair at 0.8 uA has more thermal noise than the lvt pair had, and the holder's
+   share at 1 us came to 3.08% (signoff run at cf81533), of which 1.35% was the 1 MOhm resistor
+   and 1.12% the pair. The tail is now 1.6 uA, and the share is 2.81% (signoff sim noise_slow,
+   tt). The same change moved the holder's systematic offset from about -0.6 to about -1.2 mV at
+   tt (-2.0 mV at fast_hot), because the load now drops more than MS needs at A. It is common to
+   every channel of a tile, which shares the reference, and is not a row.
