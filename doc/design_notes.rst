@@ -531,3 +531,11 @@ Holder's share of the noise 3.1% at 1 us
    tt). The same change moved the holder's systematic offset from about -0.6 to about -1.2 mV at
    tt (-2.0 mV at fast_hot), because the load now drops more than MS needs at A. It is common to
    every channel of a tile, which shares the reference, and is not a row.
+
+Holder's loop at 1 kHz in the 1 us range at fast_hot
+   The loop's unity-gain frequency at fast_hot was 3.7 kHz at 250 ns but 0.96 kHz at 1 us
+   (signoff run at 2f22c42, blh_loop), against 3 kHz. MS2's range switch, 1/0.15 um, leaked
+   0.7 nA while off, which MS2 took from the standing current without adding to the gain, and
+   K1 alone runs lowest there. The switch is now 1 um long (2.3 kHz), and K1 is wider against K2,
+   about 3 to 1 in place of 4.4 to 1 (3.4 kHz at 250 ns and 4.8 kHz at 1 us at fast_hot, 73 deg
+   at fast_cold in the 1 us range, signoff sim blh_loop).

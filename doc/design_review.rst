@@ -243,16 +243,17 @@ second-release plan, by hand calculation.
        500 us start-up row, with a unity-gain frequency under 1 kHz.
      - serious
      - The hold node is parked at a preset (REF less the buffer's gate-source voltage, less
-       0.05 to 0.27 V) until REF has come up and a start-up delay of some 150 to 330 us has run
+       0.05 to 0.27 V) until REF has come up and a start-up delay of some 200 to 350 us has run
        out, so OUT starts a few millivolts above V1RF and settles in the fast direction. The
-       loop's unity-gain frequency is 8.8 and 9.1 kHz at tt in the two ranges.
+       sinks scale with RANGE, so the loop's unity-gain frequency is about the same in both
+       ranges at each corner.
      - startup at every corner with BLH high; blh_loop (blh_pm) in both ranges at every corner
    * - S2
      - A class-A correction stage of plus and minus 0.5 uA would add 83 e at 1 us.
      - serious
      - The correction is a 1 MOhm poly resistor from a buffered hold voltage, spanning at least
        0.38 uA out of SUM and 0.33 uA into it at every corner. The transconductor's own noise
-       reaches OUT inside the loop's bandwidth, so its tail runs at 0.8 uA.
+       reaches OUT inside the loop's bandwidth, so its tail runs at 1.6 uA.
      - noise_fast and noise_slow (blh_noise_share_250ns, blh_noise_share_1us); the enc rows
    * - S3
      - A transconductor whose linear range holds a 24 mV pulse acts as a linear high-pass, and a

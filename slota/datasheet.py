@@ -94,7 +94,7 @@ CHARACTERISTICS = (
     ("Power", "power", {}, "1.8 V, 27 C, idle, reference included", 3),
     ("Start-up time", "startup", {}, "from the end of a 10 us supply ramp", 0),
     ("OUT settling after a RANGE change", "range_switch.settle_fast_to_slow_us", {},
-     "250 ns to 1 us, within 1 mV of the new baseline", 2),
+     "250 ns to 1 us, within 1 mV of the new baseline, 20 us at most (the next pulse)", 2),
     ("OUT settling after a RANGE change", "range_switch.settle_slow_to_fast_us", {},
      "1 us to 250 ns, within 1 mV of the new baseline", 2),
     ("Peak error after a RANGE change", "range_switch_peak", {}, "20 fC, 20 us after the change", 3),
@@ -625,8 +625,11 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("### Changing the range")
     add("")
     add("RANGE is a static level. After it changes, OUT moves to the new range's baseline and "
-        "settles within the times given above. A pulse that arrives before OUT has settled is "
-        "measured from a moving baseline.")
+        "settles within the times given above. With BLH high the holder has to find the new "
+        "range's correction, so after a change to 1 us OUT is still more than 1 mV off at the "
+        "next pulse 20 us later, where the table reads 20 us. The peak error row shows that the "
+        "pulse itself is measured well. A pulse that arrives before OUT has settled is measured "
+        "from a moving baseline.")
     add("")
     add("## Pulse shape")
     add("")

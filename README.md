@@ -58,92 +58,106 @@ with the holder on.
 
 ## Results
 
-Every row of the first release's specification is met at every corner, and `signoff run` on both
-configurations ends SIGNOFF PASS. The figures below come from one local run of `signoff run
-signoff/slota.toml` at commit 7a72dc4 (SIGNOFF PASS, 21.9 minutes on six jobs), recorded in
+Every row of the specification and every own row is met at every corner, and `signoff run` on
+both configurations ends SIGNOFF PASS. The figures below come from one local run of `signoff run
+signoff/slota.toml` at commit 2f22c42 (SIGNOFF PASS, 25.1 minutes on eight jobs), recorded in
 `doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
-from its extraction by Magic (capacitance only), and the bias tree, shaper and range decoder as
-schematics. model_peak compares the Verilog-A model with that same netlist. The worst corner is
-the worst of tt, slow_cold, slow_hot, fast_cold and fast_hot.
+from its extraction by Magic (capacitance only), the other blocks as schematics, and BLH is high
+in every bench but blh_off. model_peak compares the Verilog-A model, which has no holder and no
+injector yet, with that same netlist. The worst corner is the worst of tt, slow_cold, slow_hot,
+fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | View |
 |---|---|---|---|---|
-| enc_250ns | at most 300 e rms | 123.1 e | 138.0 e, fast_hot | extracted core |
-| enc_1us | at most 250 e rms | 151.8 e | 166.9 e, slow_hot | extracted core |
-| enc_1us_stretch | at most 200 e rms at tt | 151.8 e | | extracted core (stretch, gates nothing) |
-| tpeak_250ns | 175 to 350 ns | 246.7 ns | 192.3 ns, fast_cold; 311.9 ns, slow_hot | extracted core |
-| tpeak_1us | 700 to 1400 ns | 971.3 ns | 752.3 ns, fast_cold; 1228.9 ns, slow_hot | extracted core |
-| gain_typical | 4.5 to 5.5 mV/fC at tt | 5.032 mV/fC | | extracted core |
-| gain | 3.75 to 6.25 mV/fC | 5.032 mV/fC | 4.323, slow_cold; 5.742, fast_cold | extracted core |
-| linearity | at most 2% of full scale | 0.08% (250 ns), 0.06% (1 us) | 0.77%, fast_hot, 250 ns | extracted core |
-| undershoot | at most 3% | 0.27% (250 ns) | 0.75%, fast_cold, 250 ns | extracted core |
-| undershoot_mismatch | at most 3%, 20 samples at tt | | 0.52%, sample 4, 250 ns | extracted core |
-| csa_pm | at least 50 deg | 72.9 deg (0.5 pF) | 63.9 deg, slow_cold, 0.5 pF | extracted core |
+| enc_250ns | at most 300 e rms | 127.3 e | 141.7 e, fast_hot | extracted core |
+| enc_1us | at most 250 e rms | 153.3 e | 165.1 e, slow_hot | extracted core |
+| enc_1us_stretch | at most 200 e rms at tt | 153.3 e | | extracted core (stretch, gates nothing) |
+| tpeak_250ns | 175 to 350 ns | 250.9 ns | 195.9 ns, fast_cold; 316.8 ns, slow_hot | extracted core |
+| tpeak_1us | 700 to 1400 ns | 987.9 ns | 766.3 ns, fast_cold; 1247.9 ns, slow_hot | extracted core |
+| gain_typical | 4.5 to 5.5 mV/fC at tt | 4.986 mV/fC | | extracted core |
+| gain | 3.75 to 6.25 mV/fC | 4.986 mV/fC | 4.282, slow_cold; 5.681, fast_cold | extracted core |
+| linearity | at most 2% of full scale | 0.12% (250 ns), 0.05% (1 us) | 0.79%, fast_hot, 250 ns | extracted core |
+| undershoot | at most 3% | 0.30% (250 ns) | 0.80%, fast_cold, 250 ns | extracted core |
+| undershoot_mismatch | at most 3%, 20 samples at tt | | 0.50%, sample 6, 250 ns | extracted core |
+| csa_pm | at least 50 deg | 74.6 deg (0.5 pF) | 66.2 deg, slow_cold, 0.5 pF | extracted core |
 | shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | schematic |
-| startup | at most 500 us | 265.8 us | 416.6 us, slow_cold | extracted core |
-| power | at most 2 mW at tt | 1.200 mW | | extracted core |
-| model_peak | at most 5% | 0.17% (250 ns), 1.47% (1 us) | 2.24%, fast_cold, 1 us | model against extracted core (0.18%, 1.53% and 2.29% with the model at 0759a00, see Model) |
-| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.032% | 0.177%, slow_hot | extracted core |
-| range_switch_excursion | at most 200 mV after a RANGE change | 11.9 mV | 25.5 mV, fast_hot | extracted core |
+| startup | at most 500 us | 279.7 us | 435.3 us, slow_hot | extracted core |
+| power | at most 2 mW at tt | 1.211 mW | | extracted core |
+| model_peak | at most 5% | 0.75% (250 ns), 2.44% (1 us) | 3.33%, fast_cold, 1 us | model against extracted core |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.103% | 0.103%, tt | extracted core |
+| range_switch_excursion | at most 200 mV after a RANGE change | 18.3 mV | 36.6 mV, fast_hot | extracted core |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
-| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.066, 0.217 | | extracted core |
-| leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | | | |
-| baseline_leak | at most 1 mV over 0, 1 and 3 nA | | | |
-| baseline_mismatch | sigma at most 1 mV, 20 samples at tt | | | |
-| blh_pm | at least 60 deg | | | |
-| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | | | |
-| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | | | |
-| blh_off_gain | 4.5 to 5.5 mV/fC at tt, BLH low | | | |
-| blh_off_tpeak_250ns | 175 to 350 ns at tt, BLH low | | | |
-| blh_off_tpeak_1us | 700 to 1400 ns at tt, BLH low | | | |
-| cal_ratio_typical | 0.99 to 1.01 at tt | | | |
-| cal_ratio | 0.84 to 1.16 | | | |
-| cal_match | sigma/mean at most 0.005, 20 samples at tt | | | |
-| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | | | |
+| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.067, 0.227 | | extracted core |
+| leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | 0.18% (250 ns), 0.52% (1 us) | 1.89%, slow_cold, 1 us | extracted core |
+| baseline_leak | at most 1 mV over 0, 1 and 3 nA | 0.006 mV (250 ns), 0.004 mV (1 us) | 0.051 mV, fast_hot, 1 us | extracted core |
+| baseline_mismatch | sigma at most 1 mV, 20 samples at tt | 0.49 mV | | extracted core |
+| blh_pm | at least 60 deg | 84.7 deg (250 ns), 80.8 deg (1 us) | 76.6 deg, fast_cold, 1 us | schematic holder |
+| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | 0.120 mV | 0.208 mV, fast_hot | extracted core |
+| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | 2.16%, 2.81% | | extracted core |
+| blh_off_gain | 4.5 to 5.5 mV/fC at tt, BLH low | 5.013 mV/fC | | extracted core |
+| blh_off_tpeak_250ns | 175 to 350 ns at tt, BLH low | 248.9 ns | | extracted core |
+| blh_off_tpeak_1us | 700 to 1400 ns at tt, BLH low | 978.7 ns | | extracted core |
+| cal_ratio_typical | 0.99 to 1.01 at tt | 0.994 | | extracted core |
+| cal_ratio | 0.84 to 1.16 | 0.994 | 0.867, fast_cold; 1.134, slow_cold | extracted core |
+| cal_match | sigma/mean at most 0.005, 20 samples at tt | 0.00039 | | extracted core |
+| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | 0.00002% | 0.00002%, fast_hot | extracted core |
 
-The rows from leak_peak on came with BLH, CAL and CAL_EN after the run at 7a72dc4. The committed
-record holds none of them yet, so their cells stay empty until `make record-signoff` copies a whole
-run that measured them.
+Against the first release (123.1 e and 151.8 e at tt, 138.0 e and 166.9 e at the worst corner),
+the holder and the injector cost 4.2 e at 250 ns and 1.5 e at 1 us at tt. The holder holds OUT
+at V1RF with a mean offset of -1.41 mV and 0.49 mV rms over the 20 samples, while OUT itself
+still spreads by 3.51 mV rms with V1RF, which a tile shares among its channels. The holder's
+loop crosses unity gain between 3.9 kHz and 24 kHz over the corners, at about the same
+frequency in both ranges at each corner. The model bench's peak error grew with the holder and
+the injector in the channel (0.17% and 1.47% at tt in the first release), because the model has
+neither yet.
 
-The same run caught both planted circuit slips (`tests/faults/`): a third Ci unit drops the gain
-to 3.56 mV/fC at slow_cold, and the Rd switch driven by the wrong phases of RANGE stretches the
-250 ns peaking time to 459.6 ns at slow_hot (figures from `signoff run --only faults` at 0c62336).
-The drawn core's own configuration catches its layout slip, a missing Mpz column, in LVS.
+The same run caught the three planted circuit slips (`tests/faults/`): a third Ci unit lowers the
+gain, the Rd switch driven by the wrong phases of RANGE stretches the 250 ns peaking time, and
+the holder's transconductor with its inputs swapped runs the hold node to the end of its range,
+so the OUT baseline moves with the leakage and baseline_leak fails. The drawn core's own
+configuration catches its layout slip, a missing Mpz column, in LVS.
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
-peak of a simulated 1 fC pulse. After a RANGE change OUT settles within 1 mV of its new baseline
-in at most 2.8 us (fast to slow, slow_cold) and 0.7 us (slow to fast), in the same run. The drawn
-core alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean, netgen LVS
-match (40 devices, 17 ports), 10945 um2, 1152 fF of wiring, and core_pm 63.9 deg at slow_cold
-with 0.5 pF (local run at 848f5a1; the core has not changed since). `signoff/pending` lists what
-is still open.
+peak of a simulated 1 fC pulse. After a change from 1 us to 250 ns OUT settles within 1 mV of its
+new baseline in at most 9.1 us (fast_hot). After a change from 250 ns to 1 us the holder has to
+find the new range's correction, and OUT is still more than 1 mV from the new baseline at the
+pulse 20 us later at every corner, while that pulse's peak is within 0.103% of the static one.
+The drawn core alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean,
+netgen LVS match, 10945 um2, 1152 fF of wiring, and core_pm 66.2 deg at slow_cold with 0.5 pF,
+now with the injector's Cinj at IN (local run at 2f22c42). `signoff/pending` lists what is still
+open.
 
-At the crossings that the locked corners leave out (`make crossings` at 3f815db: ff at 1.62 V
-and 85 C, ss with low passives at -20 C, ff with high passives at 85 C) every row holds. The
-closest are the 1 us peaking time at ss with low passives (715.6 ns against 700 ns) and the
-1 us ENC at ff with high passives (185.2 e).
+At the crossings that the locked corners leave out (`make crossings` at 3f815db, before the holder
+and the injector: ff at 1.62 V and 85 C, ss with low passives at -20 C, ff with high passives at
+85 C) every row held. The closest were the 1 us peaking time at ss with low passives (715.6 ns
+against 700 ns) and the 1 us ENC at ff with high passives (185.2 e). The crossings have not been
+run with the holder.
 
 ### Where the noise is
 
-The noise benches print each group's share of the output noise power (signoff sim at 1d94f54, tt).
+The noise benches print each group's share of the output noise power (signoff run at 2f22c42, tt).
 
 | Group | 250 ns | 1 us |
 |---|---|---|
-| reset stack Mf | 20.9% | 35.5% |
-| M1 | 19.0% | 6.0% |
-| detector leakage, 1 nA | 12.4% | 33.8% |
-| Rd | 11.3% | 7.8% |
-| shaper amplifier | 11.4% | 3.5% |
-| Ri | 10.3% | 6.6% |
-| M4 with its resistors | 5.4% | 1.2% |
-| bias tree | 2.7% | 2.8% |
-| follower | 2.8% | 0.8% |
-| M6 | 2.1% | 0.4% |
+| reset stack Mf | 19.9% | 34.4% |
+| M1 | 20.2% | 6.4% |
+| detector leakage, 1 nA | 11.9% | 33.0% |
+| shaper amplifier | 10.7% | 3.3% |
+| Rd | 10.6% | 7.1% |
+| Ri | 9.9% | 6.3% |
+| M4 with its resistors | 5.7% | 1.2% |
+| bias tree | 2.6% | 2.8% |
+| follower | 2.6% | 0.8% |
+| baseline holder | 2.2% | 2.8% |
+| M6 | 2.2% | 0.4% |
 | pole-zero stack Mpz | 0.5% | 0.9% |
-| other (switches, output pole) | 1.1% | 0.8% |
+| test-charge injector | 0.0% | 0.0% |
+| other (switches, output pole) | 1.0% | 0.6% |
 
-The bias tree's share grows toward the fast corners, to 3.5% (250 ns) and 4.0% (1 us) at
-fast_hot, where the rest of the channel is quieter.
+The holder's share is mostly its 1 MOhm resistor and its transconductor's input pair, whose
+noise the loop puts on OUT up to its unity-gain frequency. The bias tree's share grows toward
+the fast corners, to 3.4% (250 ns) and 4.2% (1 us) at fast_hot, where the rest of the channel is
+quieter.
 
 ### Noise fractions of M4 and M6
 
