@@ -607,10 +607,12 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("With BLH high, the holder compares OUT with V1RF and feeds a slow correction current "
         "into the shaper's summing node, so the OUT baseline is held at V1RF. Its gain is much "
         "larger while OUT is above V1RF than below it, so the negative-going pulses move the "
-        "correction little. At power-up the hold node is preset near its working value while the "
-        "reference comes up. With BLH low the correction is disconnected and the hold node is "
-        "parked, which gives the first release's channel. The testbenches drive BLH through "
-        "1 kOhm.")
+        "correction little. At power-up the hold node is parked at a preset just below its working "
+        "value until V1RF has come up and a further 200 to 350 us have passed, so OUT starts a "
+        "few millivolts above V1RF and settles within the start-up time above. With BLH low the "
+        "correction is disconnected and the hold node is parked at the same preset, which gives "
+        "the first release's channel, and raising BLH later releases the holder at once. The "
+        "testbenches drive BLH through 1 kOhm.")
     add("")
     add("### Test charge")
     add("")

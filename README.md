@@ -39,10 +39,12 @@ is one hand-written SPICE subcircuit in `cells/`, and `cells/slota.spice` is the
 With BLH high, the baseline holder (`cells/baseline_holder.spice`) holds the OUT baseline at the
 reference line V1RF. It compares OUT with V1RF and feeds a slow correction current into the
 shaper's summing node. Its gain is much larger while OUT is above V1RF than below it, so the
-negative-going pulses barely move the correction. At power-up the hold node is preset near its
-working value while the reference comes up. With BLH low the correction is disconnected and the
-hold node is parked, which gives the first release's channel. The benches drive BLH high through
-1 kOhm.
+negative-going pulses barely move the correction. At power-up the hold node is parked at a
+preset just below its working value, so OUT sits a few millivolts above V1RF, until V1RF has
+come up and a further 200 to 350 us have passed, and the holder then settles in its fast
+direction. With BLH low the correction is disconnected and the hold node is parked at the same
+preset, which gives the first release's channel, and raising BLH later releases the holder at
+once. The benches drive BLH high through 1 kOhm.
 
 The test charge enters IN through Cinj (`cells/cal_inject.spice`), 100 fF made of two MIM units of
 Cf's size in series, so it tracks Cf. With CAL_EN high a transmission gate ties the injector to
@@ -60,7 +62,8 @@ with the holder on.
 
 Every row of the specification and every own row is met at every corner, and `signoff run` on
 both configurations ends SIGNOFF PASS. The figures below come from one local run of `signoff run
-signoff/slota.toml` at commit 2f22c42 (SIGNOFF PASS, 25.1 minutes on eight jobs), recorded in
+signoff/slota.toml` inside `.ci/run` on a fresh clone at commit 7bf7967 (SIGNOFF PASS, 26 minutes of
+31.1 for the whole of CI on eight cores), recorded in
 `doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
 from its extraction by Magic (capacitance only), the other blocks as schematics, and BLH is high
 in every bench but blh_off. model_peak compares the Verilog-A model, which has no holder and no
@@ -70,44 +73,47 @@ fast_cold and fast_hot.
 | Row | Limit | tt | Worst corner | View |
 |---|---|---|---|---|
 | enc_250ns | at most 300 e rms | 127.3 e | 141.7 e, fast_hot | extracted core |
-| enc_1us | at most 250 e rms | 153.3 e | 165.1 e, slow_hot | extracted core |
-| enc_1us_stretch | at most 200 e rms at tt | 153.3 e | | extracted core (stretch, gates nothing) |
+| enc_1us | at most 250 e rms | 155.2 e | 166.8 e, slow_hot | extracted core |
+| enc_1us_stretch | at most 200 e rms at tt | 155.2 e | | extracted core (stretch, gates nothing) |
 | tpeak_250ns | 175 to 350 ns | 250.9 ns | 195.9 ns, fast_cold; 316.8 ns, slow_hot | extracted core |
-| tpeak_1us | 700 to 1400 ns | 987.9 ns | 766.3 ns, fast_cold; 1247.9 ns, slow_hot | extracted core |
+| tpeak_1us | 700 to 1400 ns | 987.9 ns | 766.3 ns, fast_cold; 1248 ns, slow_hot | extracted core |
 | gain_typical | 4.5 to 5.5 mV/fC at tt | 4.986 mV/fC | | extracted core |
 | gain | 3.75 to 6.25 mV/fC | 4.986 mV/fC | 4.282, slow_cold; 5.681, fast_cold | extracted core |
 | linearity | at most 2% of full scale | 0.12% (250 ns), 0.05% (1 us) | 0.79%, fast_hot, 250 ns | extracted core |
-| undershoot | at most 3% | 0.30% (250 ns) | 0.80%, fast_cold, 250 ns | extracted core |
+| undershoot | at most 3% | 0.30% (250 ns) | 0.79%, fast_cold, 250 ns | extracted core |
 | undershoot_mismatch | at most 3%, 20 samples at tt | | 0.50%, sample 6, 250 ns | extracted core |
 | csa_pm | at least 50 deg | 74.6 deg (0.5 pF) | 66.2 deg, slow_cold, 0.5 pF | extracted core |
 | shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | schematic |
 | startup | at most 500 us | 279.7 us | 435.3 us, slow_hot | extracted core |
 | power | at most 2 mW at tt | 1.211 mW | | extracted core |
 | model_peak | at most 5% | 0.75% (250 ns), 2.44% (1 us) | 3.33%, fast_cold, 1 us | model against extracted core |
-| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.103% | 0.103%, tt | extracted core |
-| range_switch_excursion | at most 200 mV after a RANGE change | 18.3 mV | 36.6 mV, fast_hot | extracted core |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.016% | 0.079%, fast_hot | extracted core |
+| range_switch_excursion | at most 200 mV after a RANGE change | 18.6 mV | 38.6 mV, fast_hot | extracted core |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
-| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.067, 0.227 | | extracted core |
+| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.067, 0.230 | | extracted core |
 | leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | 0.18% (250 ns), 0.52% (1 us) | 1.89%, slow_cold, 1 us | extracted core |
-| baseline_leak | at most 1 mV over 0, 1 and 3 nA | 0.006 mV (250 ns), 0.004 mV (1 us) | 0.051 mV, fast_hot, 1 us | extracted core |
+| baseline_leak | at most 1 mV over 0, 1 and 3 nA | 0.007 mV (250 ns), 0.006 mV (1 us) | 0.032 mV, fast_hot, 250 ns | extracted core |
 | baseline_mismatch | sigma at most 1 mV, 20 samples at tt | 0.49 mV | | extracted core |
-| blh_pm | at least 60 deg | 84.7 deg (250 ns), 80.8 deg (1 us) | 76.6 deg, fast_cold, 1 us | schematic holder |
-| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | 0.120 mV | 0.208 mV, fast_hot | extracted core |
-| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | 2.16%, 2.81% | | extracted core |
+| blh_pm | at least 60 deg | 85.0 deg (250 ns), 78.1 deg (1 us) | 73.3 deg, fast_cold, 1 us | schematic holder |
+| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | 0.122 mV | 0.214 mV, fast_hot | extracted core |
+| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | 2.12%, 2.93% | | extracted core |
 | blh_off_gain | 4.5 to 5.5 mV/fC at tt, BLH low | 5.013 mV/fC | | extracted core |
 | blh_off_tpeak_250ns | 175 to 350 ns at tt, BLH low | 248.9 ns | | extracted core |
 | blh_off_tpeak_1us | 700 to 1400 ns at tt, BLH low | 978.7 ns | | extracted core |
 | cal_ratio_typical | 0.99 to 1.01 at tt | 0.994 | | extracted core |
 | cal_ratio | 0.84 to 1.16 | 0.994 | 0.867, fast_cold; 1.134, slow_cold | extracted core |
-| cal_match | sigma/mean at most 0.005, 20 samples at tt | 0.00039 | | extracted core |
-| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | 0.00002% | 0.00002%, fast_hot | extracted core |
+| cal_match | sigma/mean at most 0.005, 20 samples at tt | 0.00040 | | extracted core |
+| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | 0.0000004% | 0.00002%, fast_hot | extracted core |
+
+After that run, blh_burst runs at tt, slow_hot and fast_hot only, the two corners with the largest
+shift beside tt, to keep CI under 30 minutes, and the linearity bench starts its pulses at 1 us
+in place of 2 us. Neither change touches the circuit.
 
 Against the first release (123.1 e and 151.8 e at tt, 138.0 e and 166.9 e at the worst corner),
-the holder and the injector cost 4.2 e at 250 ns and 1.5 e at 1 us at tt. The holder holds OUT
-at V1RF with a mean offset of -1.41 mV and 0.49 mV rms over the 20 samples, while OUT itself
+the holder and the injector cost 4.2 e at 250 ns and 3.4 e at 1 us at tt. The holder holds OUT
+at V1RF with a mean offset of -1.43 mV and 0.49 mV rms over the 20 samples, while OUT itself
 still spreads by 3.51 mV rms with V1RF, which a tile shares among its channels. The holder's
-loop crosses unity gain between 3.9 kHz and 24 kHz over the corners, at about the same
-frequency in both ranges at each corner. The model bench's peak error grew with the holder and
+loop crosses unity gain between 3.4 kHz (fast_hot, 250 ns) and 31 kHz (fast_cold, 1 us). The model bench's peak error grew with the holder and
 the injector in the channel (0.17% and 1.47% at tt in the first release), because the model has
 neither yet.
 
@@ -119,12 +125,12 @@ configuration catches its layout slip, a missing Mpz column, in LVS.
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
 peak of a simulated 1 fC pulse. After a change from 1 us to 250 ns OUT settles within 1 mV of its
-new baseline in at most 9.1 us (fast_hot). After a change from 250 ns to 1 us the holder has to
+new baseline in at most 10.5 us (slow_cold). After a change from 250 ns to 1 us the holder has to
 find the new range's correction, and OUT is still more than 1 mV from the new baseline at the
-pulse 20 us later at every corner, while that pulse's peak is within 0.103% of the static one.
+pulse 20 us later at every corner, while that pulse's peak is within 0.079% of the static one.
 The drawn core alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean,
 netgen LVS match, 10945 um2, 1152 fF of wiring, and core_pm 66.2 deg at slow_cold with 0.5 pF,
-now with the injector's Cinj at IN (local run at 2f22c42). `signoff/pending` lists what is still
+now with the injector's Cinj at IN (in the same CI run). `signoff/pending` lists what is still
 open.
 
 At the crossings that the locked corners leave out (`make crossings` at 3f815db, before the holder
@@ -135,7 +141,8 @@ run with the holder.
 
 ### Where the noise is
 
-The noise benches print each group's share of the output noise power (signoff run at 2f22c42, tt).
+The noise benches print each group's share of the output noise power (signoff run at 2f22c42, tt;
+the run at 7bf7967 gives the holder 2.1% and 2.9%).
 
 | Group | 250 ns | 1 us |
 |---|---|---|
@@ -156,7 +163,7 @@ The noise benches print each group's share of the output noise power (signoff ru
 
 The holder's share is mostly its 1 MOhm resistor and its transconductor's input pair, whose
 noise the loop puts on OUT up to its unity-gain frequency. The bias tree's share grows toward
-the fast corners, to 3.4% (250 ns) and 4.2% (1 us) at fast_hot, where the rest of the channel is
+the fast corners, to 3.4% (250 ns) and 4.1% (1 us) at fast_hot, where the rest of the channel is
 quieter.
 
 ### Noise fractions of M4 and M6
