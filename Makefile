@@ -5,6 +5,10 @@ VDD ?= 1.8
 TEMP ?= 27
 RANGE ?= fast
 Q ?= 20f
+CAL ?=
+BLH ?= 1
+LEAK ?= 1n
+CDET ?= 1p
 VIEW ?= schematic
 ALLOW_OUTSIDE ?= 0
 
@@ -14,7 +18,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH_ARGS := --corner $(CORNER) --vdd $(VDD) --temp $(TEMP) --range $(RANGE) \
-	$(if $(filter extracted,$(VIEW)),--extracted)
+	--blh='$(BLH)' --leak='$(LEAK)' --cdet='$(CDET)' $(if $(CAL),--cal='$(CAL)') \
+	$(if $(filter extracted,$(VIEW)),--extracted) $(if $(filter 1,$(ALLOW_OUTSIDE)),--outside-range)
+# Q's default gives way to CAL, while a Q given with CAL goes on and is refused by slota.bench
+TRAN_CHARGE := $(if $(and $(CAL),$(filter file,$(origin Q))),,--q='$(Q)')
 
 # crossings of the specification's ranges, outside CI
 CROSSING_CONFIG := benches/crossings.toml
@@ -35,11 +42,12 @@ $(VENV)/ready: requirements.txt
 	$(PY) -m pip install --quiet --no-cache-dir -r requirements.txt
 	touch $@
 
+# a pulse of Q or of a CAL step in volts, or the noise, at BLH=0|1 and the detector's LEAK and CDET
 tran: $(VENV)/ready
-	$(PY) -m slota.bench tran $(BENCH_ARGS) --q=$(Q) $(if $(filter 1,$(ALLOW_OUTSIDE)),--outside-range)
+	$(PY) -m slota.bench tran $(BENCH_ARGS) $(TRAN_CHARGE)
 
 noise: $(VENV)/ready
-	$(PY) -m slota.bench noise $(BENCH_ARGS) $(if $(filter 1,$(ALLOW_OUTSIDE)),--outside-range)
+	$(PY) -m slota.bench noise $(BENCH_ARGS)
 
 pytest: $(VENV)/ready
 	$(PY) -m pytest -q tests
