@@ -30,6 +30,9 @@ let margin_m4_mv = (v(xdut.xcsa.a) - v(xdut.xcsa.s4) - @m.xdut.xcsa.xm4.msky130_
 let margin_m6_mv = (v(vdd) - v(xdut.xcsa.b) - abs(@m.xdut.xcsa.xm6.msky130_fd_pr__pfet_01v8[vdsat])) * 1000
 let margin_follower_mv = (v(xdut.fol) - 0.15) * 1000
 print a_v vgf_v core_v v1r_v reset_l_mv core_drift_mv
+* shaper amplifier input offset
+let sum_offset_mv = (v(xdut.sum) - v(xdut.v1rf)) * 1000
+print sum_offset_mv
 let i_m1_ua = @m.xdut.xcsa.xm1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 let i_m4_ua = @m.xdut.xcsa.xm4.msky130_fd_pr__nfet_01v8[id] * 1e6
 let i_m6_ua = -@m.xdut.xcsa.xm6.msky130_fd_pr__pfet_01v8[id] * 1e6
