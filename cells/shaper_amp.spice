@@ -45,12 +45,14 @@ XM1C ND INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=1
 XM2C N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XM1D ND INN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XM2D N1 INP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* M3, M4: pfet_01v8_lvt mirror load, two 24/3 units a side: long for low gm and flicker,
-* short enough that Vsg (about 0.8 V) leaves M1 saturated at INP = 1.5 V, 1.98 V, ff, 85 C.
-XM3A ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM4A N1 ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM3B ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
-XM4B N1 ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* M3, M4: pfet_01v8_lvt mirror load, two 45.7/1 units a side. They take M6's length and current
+* density (0.55 uA per square), so N1 sits at ND's level and the systematic offset stays below
+* 0.1 mV at every corner. Vsg is about 0.6 V, which leaves M1 0.5 V above saturation at
+* INP = 1.5 V, 1.98 V, ff, 85 C.
+XM3A ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45.7 l=1 ad=13.253 as=13.253 pd=91.98 ps=91.98
+XM4A N1 ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45.7 l=1 ad=13.253 as=13.253 pd=91.98 ps=91.98
+XM3B ND ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45.7 l=1 ad=13.253 as=13.253 pd=91.98 ps=91.98
+XM4B N1 ND VDD VDD sky130_fd_pr__pfet_01v8_lvt w=45.7 l=1 ad=13.253 as=13.253 pd=91.98 ps=91.98
 * M6: second-stage common source, 4 fingers of 32/1 at 70 uA: gm6 = 0.81 mS keeps the
 * second pole well above the crossover with the feedback network and Ro as load; L = 1 for
 * second-stage gain.
