@@ -3,8 +3,9 @@ SLOTA baseline holder loop gain, Tian's probe at the hold node
 .include supply.spice
 .param cdet=1p range_slow=0 vprobe_ac=1 iprobe_ac=0
 
-* channel wired as in the top level, with the hold capacitor's side HOLD split from the
-* buffer's gate HOLDB
+* The channel is copied here from cells/slota.spice, instances and wire loads alike, so that the
+* hold capacitor's side HOLD can be split from the buffer's gate HOLDB. Any change to the top
+* level must be made here too.
 xbias iref vbn4 vbn3 vbp5 vbp6 vbns vgfr vgf vgp v1r v1rs v1rf ibsh ibbh vdd 0 bias_tree
 xcsa in core core fol x v1r v1rs vgfr vgf vgp vbn4 vbn3 vbp5 vbp6 vbns vdd 0 csa_core
 xdiff fol x sum rs rsb vdd 0 cr_diff
@@ -20,7 +21,15 @@ cwx x 0 20f
 cwsum sum 0 20f
 cwamp amp 0 20f
 cwout out 0 25f
+cwv1r v1r 0 15f
+cwv1rf v1rf 0 20f
+cwvgf vgf 0 20f
+cwvgp vgp 0 30f
+cwrs rs 0 25f
+cwrsb rsb 0 25f
 cwhold hold 0 5f
+cwibbh ibbh 0 10f
+cwcal cal 0 20f
 
 * detector, mode pins and load
 .nodeset v(in)={vdd-0.45} v(core)={vdd-0.42}
