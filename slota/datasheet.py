@@ -41,9 +41,6 @@ PLOTS = ("block_diagram.png", "pulse.png", "enc_cdet.png", "linearity.png", "rat
          "csa_core_layout.png")
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
 
-# figures that the whole run prints without a row of their own
-EXTRA_FIGURES = {"range_switch": {"settle_fast_to_slow_us": "us", "settle_slow_to_fast_us": "us"}}
-
 RANGE_NAMES = {"fast": "250 ns", "slow": "1 us", "0": "250 ns", "1": "1 us"}
 VIEW_NAMES = {"extracted": "extracted core", "schematic": "schematic", "model": "model"}
 # loop rows whose probed block is a schematic whatever the view of the core
@@ -92,11 +89,22 @@ CHARACTERISTICS = (
     ("Shaper amplifier phase margin", "shaper_pm", {"range_slow": "0"}, "250 ns", 1),
     ("Shaper amplifier phase margin", "shaper_pm", {"range_slow": "1"}, "1 us", 1),
     ("Power", "power", {}, "1.8 V, 27 C, idle, reference included", 3),
-    ("Start-up time", "startup", {}, "from the end of a 10 us supply ramp", 0),
-    ("OUT settling after a RANGE change", "range_switch.settle_fast_to_slow_us", {},
-     "250 ns to 1 us, within 1 mV of the new baseline, 20 us at most (the next pulse)", 2),
-    ("OUT settling after a RANGE change", "range_switch.settle_slow_to_fast_us", {},
-     "1 us to 250 ns, within 1 mV of the new baseline", 2),
+    ("Start-up time", "startup", {}, "250 ns range, from the end of a 10 us supply ramp", 0),
+    ("Start-up time", "startup_1us", {}, "1 us range, from the end of a 10 us supply ramp", 0),
+    ("Start-up time", "startup_leak", {"leak": "0"}, "1 us range, 0 nA", 0),
+    ("Start-up time", "startup_leak", {"leak": "3n"}, "1 us range, 3 nA", 0),
+    ("OUT settling after a RANGE change", "range_switch_settle", {"range_slow": "0"},
+     "250 ns to 1 us, BLH high, 1 nA, within 1 mV of the new range's operating point", 1),
+    ("OUT settling after a RANGE change", "range_switch_settle", {"range_slow": "1"},
+     "1 us to 250 ns, BLH high, 1 nA, within 1 mV of the new range's operating point", 1),
+    ("OUT settling after a RANGE change", "range_switch_settle_leak", {"range_slow": "0", "leak": "0"},
+     "250 ns to 1 us, BLH high, 0 nA", 1),
+    ("OUT settling after a RANGE change", "range_switch_settle_leak", {"range_slow": "0", "leak": "3n"},
+     "250 ns to 1 us, BLH high, 3 nA", 1),
+    ("OUT settling after a RANGE change", "range_switch_settle_leak", {"range_slow": "1", "leak": "0"},
+     "1 us to 250 ns, BLH high, 0 nA", 1),
+    ("OUT settling after a RANGE change", "range_switch_settle_leak", {"range_slow": "1", "leak": "3n"},
+     "1 us to 250 ns, BLH high, 3 nA", 1),
     ("Peak error after a RANGE change", "range_switch_peak", {}, "20 fC, 20 us after the change", 3),
     ("OUT excursion after a RANGE change", "range_switch_excursion", {}, "", 1),
     ("20 fC peak change with leakage", "leak_peak", {"range_slow": "0"},
@@ -172,22 +180,6 @@ def run_commit(inputs: dict[str, str], run_time: float, history: int = 300) -> s
                       "simulated, so it was run with uncommitted changes and is not recorded")
 
 
-def post_figures(path: Path) -> dict[str, float]:
-    figures = {}
-    try:
-        text = path.read_text(encoding="utf-8")
-    except OSError:
-        raise RecordError(f"{path}: no such file; the run left no figures for it") from None
-    for line in text.splitlines():
-        match = re.fullmatch(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*", line)
-        if match:
-            try:
-                figures[match[1]] = float(match[2])
-            except ValueError:
-                raise RecordError(f"{path}: figure {match[1]} is {match[2]!r}") from None
-    return figures
-
-
 def record_signoff(run: Path, record: Path) -> list[dict]:
     report_path = run / "report.json"
     try:
@@ -215,26 +207,11 @@ def record_signoff(run: Path, record: Path) -> list[dict]:
              "view": "model" if value["row"].startswith("model") else core_view}
             for value in values]
 
-    for bench, wanted in EXTRA_FIGURES.items():
-        judged = {value["where"]: value["netlist"] for value in values
-                  if value["row"].startswith(bench)}
-        if not judged:
-            raise RecordError(f"{run}: values.csv holds no row of bench {bench}")
-        for where, netlist in judged.items():
-            point = run / "spec" / bench / where.replace(" ", "_").replace("=", "_")
-            figures = post_figures(point / "post.log")
-            for name, unit in wanted.items():
-                if name not in figures:
-                    raise RecordError(f"{point / 'post.log'}: no figure {name}")
-                rows.append({"row": f"{bench}.{name}", "where": where, "value": figures[name],
-                             "unit": unit, "netlist": netlist, "view": core_view})
-
     when = datetime.fromtimestamp(run_time, timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
     comments = [
         provenance("record-signoff", "slota.datasheet"),
         f"run: signoff run signoff/slota.toml at commit {commit}, {when}; verdict SIGNOFF {verdict}",
-        f"csa_core {core_view}, the other blocks schematic; netlist is signoff's own column; "
-        "a row named BENCH.FIGURE is a figure that the run printed without a row of its own",
+        f"csa_core {core_view}, the other blocks schematic; netlist is signoff's own column",
         "the commit is the newest one before the run whose cells and decks match the inputs "
         "listed in the run's report.json",
     ]
@@ -591,28 +568,43 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("The reset stack carries the detector's DC leakage from IN to the CSA output, and IN "
         "sits a little below the output by the stack's drop. The channel is specified for 0 to "
         "3 nA of leakage. Every figure here was simulated with 1 nA and its shot noise, except the "
-        "leakage rows of the table above, which compare the 20 fC peak and the OUT baseline at 0, "
-        "1 and 3 nA with BLH high. Note that a larger leakage lowers the reset's resistance, so "
+        "table rows that name another leakage. These compare the 20 fC peak and the OUT baseline "
+        "at 0, 1 and 3 nA, and give the start-up time and the settling after a RANGE change at 0 "
+        "and 3 nA, all with BLH high. Note that a larger leakage lowers the reset's resistance, so "
         "the CSA decays faster and the leakage adds more shot noise.")
     add("")
     add("### Reference current")
     add("")
     add("IREF takes 10 uA from a current source that pushes into the pin. The testbenches model "
         "the source with 1 MOhm and 2 pF, and every figure here was made with that reference. "
-        "The bias tree mirrors this current into every branch of the channel, and its filtered "
-        "gate lines set the start-up time in the table above.")
+        "The bias tree mirrors this current into every branch of the channel. Its filtered gate "
+        "lines and the baseline holder's release, described below, set the start-up time in the "
+        "table above.")
     add("")
     add("### Baseline holder")
     add("")
     add("With BLH high, the holder compares OUT with V1RF and feeds a slow correction current "
         "into the shaper's summing node, so the OUT baseline is held at V1RF. Its gain is much "
-        "larger while OUT is above V1RF than below it, so the negative-going pulses move the "
-        "correction little. At power-up the hold node is parked at a preset just below its working "
-        "value until V1RF has come up and a further 200 to 350 us have passed, so OUT starts a "
-        "few millivolts above V1RF and settles within the start-up time above. With BLH low the "
-        "correction is disconnected and the hold node is parked at the same preset, which gives "
-        "the first release's channel, and raising BLH later releases the holder at once. The "
-        "testbenches drive BLH through 1 kOhm.")
+        "larger while OUT is above V1RF (the fast direction) than below it (the slow direction), "
+        "so the negative-going pulses move the correction little. The holder does not take out "
+        "slow supply motion, because V1RF, the level it holds OUT at, follows VDD.")
+    add("")
+    add("At power-up the hold node is parked at a preset that sets a correction of about 0.3 uA "
+        "out of the summing node, which is more than 3 nA of leakage calls for in either range. "
+        "It stays parked until V1RF has come up and a further 200 to 350 us have passed. While "
+        "the holder is parked with BLH high, OUT therefore sits above V1RF, by about 15 mV in "
+        "the 250 ns range and 80 mV in the 1 us range. Once released, OUT comes down to V1RF in "
+        "the fast direction within the start-up times in the table. With BLH low the correction "
+        "is disconnected and the hold node is parked at the same preset, which gives the first "
+        "release's channel. Raising BLH releases the holder at once, so OUT steps by the "
+        "preset's correction and then settles in the fast direction. The testbenches drive BLH "
+        "through 1 kOhm.")
+    add("")
+    add("Each RANGE edge pulls the hold node down by a fixed step of about 0.12 to 0.15 V. A "
+        "0.5 uA sink is switched onto it for about 4 to 6 us, timed by an RC of poly resistor "
+        "and MIM capacitor, and the fast direction is held off meanwhile. The hold node then "
+        "lies below the working value of either range, and the holder always settles a range "
+        "change from the fast side. The settling times are in the table.")
     add("")
     add("### Test charge")
     add("")
@@ -626,12 +618,12 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("")
     add("### Changing the range")
     add("")
-    add("RANGE is a static level. After it changes, OUT moves to the new range's baseline and "
-        "settles within the times given above. With BLH high the holder has to find the new "
-        "range's correction, so after a change to 1 us OUT is still more than 1 mV off at the "
-        "next pulse 20 us later, where the table reads 20 us. The peak error row shows that the "
-        "pulse itself is measured well. A pulse that arrives before OUT has settled is measured "
-        "from a moving baseline.")
+    add("RANGE is a static level. With BLH high, a RANGE change moves OUT by some tens of "
+        "millivolts (see the excursion row of the table), and OUT comes back within 1 mV of the "
+        "new range's baseline within the settling times in the table. This holds in both "
+        "directions and at 0 to 3 nA of leakage. A pulse that arrives before OUT has settled is "
+        "measured from a moving baseline, and the peak error row gives that error for a 20 fC "
+        "pulse 20 us after the change.")
     add("")
     add("## Pulse shape")
     add("")

@@ -4,7 +4,9 @@ import hashlib
 import json
 import os
 import shutil
+import itertools
 import subprocess
+import tomllib
 
 import pytest
 
@@ -18,7 +20,8 @@ PLOTS = ("pulse.png", "enc_cdet.png", "linearity.png", "rate.png", "csa_core_lay
 CHANNEL_PINS = ("IN", "OUT", "RANGE", "BLH", "CAL", "CAL_EN", "IREF", "VDD", "VSS")
 MODE_ROWS = ("leak_peak", "baseline_leak", "baseline_mismatch", "blh_pm", "blh_burst",
              "blh_noise_share_250ns", "blh_noise_share_1us", "blh_off_gain", "blh_off_tpeak_250ns",
-             "blh_off_tpeak_1us", "cal_ratio_typical", "cal_ratio", "cal_match", "cal_isolation")
+             "blh_off_tpeak_1us", "cal_ratio_typical", "cal_ratio", "cal_match", "cal_isolation",
+             "range_switch_settle", "range_switch_settle_leak", "startup_1us", "startup_leak")
 
 
 def tiny_png(path):
@@ -57,7 +60,7 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     for heading in ("## Block diagram", "## Pins", "## Operating conditions",
                     "## Electrical characteristics", "## Application notes", "### Detector polarity",
                     "### Detector leakage", "### Reference current", "### Baseline holder",
-                    "### Test charge", "## Pulse shape",
+                    "### Test charge", "### Changing the range", "## Pulse shape",
                     "## Noise against detector capacitance", "## Linearity", "## Counting rate",
                     "## Model", "## Layout"):
         assert heading in lines, heading
@@ -70,8 +73,25 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     assert ("| ENC | 250 ns, 1 pF detector with 1 nA leakage | 123.1 (tt) | 123.1 | "
             "138.0 (fast_hot) | e rms | at most 300 | extracted core |") in lines
     assert "| Power | 1.8 V, 27 C, idle, reference included, tt |  | 1.200 |  | mW | at most 2 | extracted core |" in lines
-    assert any(line.startswith("| OUT settling after a RANGE change | 250 ns to 1 us") and "| 1.95 |" in line
-               for line in lines)
+    assert ("| OUT settling after a RANGE change | 250 ns to 1 us, BLH high, 1 nA, within 1 mV of the "
+            "new range's operating point | 38.4 (fast_cold) | 69.7 | 91.5 (slow_hot) | us | at most 200 "
+            "| extracted core |") in lines
+    assert ("| OUT settling after a RANGE change | 1 us to 250 ns, BLH high, 1 nA, within 1 mV of the "
+            "new range's operating point | 8.1 (fast_cold) | 11.9 | 17.3 (slow_hot) | us | at most 200 "
+            "| extracted core |") in lines
+    assert ("| OUT settling after a RANGE change | 250 ns to 1 us, BLH high, 3 nA | 76.3 (tt) | 76.3 | "
+            "99.8 (slow_hot) | us | at most 200 | extracted core |") in lines
+    assert ("| OUT settling after a RANGE change | 1 us to 250 ns, BLH high, 0 nA | 11.4 (tt) | 11.4 | "
+            "16.5 (slow_hot) | us | at most 200 | extracted core |") in lines
+    assert ("| Start-up time | 250 ns range, from the end of a 10 us supply ramp | 266 (tt) | 266 | "
+            "417 (slow_cold) | us | at most 500 | extracted core |") in lines
+    assert ("| Start-up time | 1 us range, from the end of a 10 us supply ramp | 425 (slow_cold) |  | "
+            "448 (slow_hot) | us | at most 500 | extracted core |") in lines
+    assert ("| Start-up time | 1 us range, 0 nA | 290 (tt) | 290 | 452 (slow_hot) | us | at most 500 | "
+            "extracted core |") in lines
+    assert ("| Start-up time | 1 us range, 3 nA | 285 (tt) | 285 | 442 (slow_hot) | us | at most 500 | "
+            "extracted core |") in lines
+    assert "range_switch." not in text
     assert "at commit 0123abc (2026-01-01T00:00Z), which ended SIGNOFF OPEN" in text
     assert ("| OUT baseline less V1RF | 250 ns, BLH high, mismatch run, sigma of 20 samples at tt |  | "
             "0.47 |  | mV | at most 1 | extracted core |") in lines
@@ -220,6 +240,19 @@ def test_every_mode_row_is_in_the_table_with_its_limit():
         assert limits.get(name), name
 
 
+def test_every_point_of_a_mode_row_has_one_table_line():
+    specs = {row["name"]: row for row in
+             tomllib.loads((ROOT / "signoff" / "slota.toml").read_text())["spec"]}
+    for name in MODE_ROWS:
+        at = {key: [str(value) for value in (values if isinstance(values, list) else [values])]
+              for key, values in specs[name].get("at", {}).items()}
+        for point in itertools.product(*at.values()):
+            point = dict(zip(at, point))
+            entries = [params for _, row_name, params, *_ in datasheet.CHARACTERISTICS
+                       if row_name == name and params.items() <= point.items()]
+            assert len(entries) == 1, (name, point, entries)
+
+
 def test_mode_rows_missing_from_the_record_are_named(workspace):
     records, doc = workspace
     path = records / "signoff_slota.csv"
@@ -234,6 +267,24 @@ def test_mode_rows_missing_from_the_record_are_named(workspace):
                   "Peaking time with BLH low (1 us)", "Test charge spread"):
         assert words in unmeasured, words
     assert "Test charge against detector charge" not in unmeasured
+
+
+def test_leakage_points_missing_from_the_record_are_named(workspace):
+    records, doc = workspace
+    path = records / "signoff_slota.csv"
+    path.write_text("".join(line for line in path.read_text().splitlines(keepends=True)
+                            if " leak=3n " not in line))
+    lines = build(records, doc).splitlines()
+    assert ("| OUT settling after a RANGE change | 1 us to 250 ns, BLH high, 3 nA | | | | | at most 200 | "
+            "not measured in this run |") in lines
+    assert ("| OUT settling after a RANGE change | 1 us to 250 ns, BLH high, 0 nA | 11.4 (tt) | 11.4 | "
+            "16.5 (slow_hot) | us | at most 200 | extracted core |") in lines
+    unmeasured = next(line for line in lines if line.startswith("Not measured"))
+    for words in ("OUT settling after a RANGE change (250 ns to 1 us, BLH high, 3 nA)",
+                  "OUT settling after a RANGE change (1 us to 250 ns, BLH high, 3 nA)",
+                  "Start-up time (1 us range, 3 nA)"):
+        assert words in unmeasured, words
+    assert "0 nA" not in unmeasured
 
 
 # record of a sign-off run
@@ -277,14 +328,14 @@ def test_record_signoff_copies_the_run(tmp_path):
                           check=True).stdout[:7]
     match = datasheet.RUN_LINE.match(read.comments[1])
     assert match and match[2] == head and match[4] == "SIGNOFF OPEN"
+    # range_switch's post.log is left as the run leaves it, and none of its figures is recorded
     assert [row["row"] for row in read.rows] == [
         "enc_250ns", "linearity", "undershoot_mismatch", "range_switch_peak", "m4_thermal_250ns",
-        "model_peak", "range_switch.settle_fast_to_slow_us", "range_switch.settle_slow_to_fast_us"]
+        "model_peak"]
     assert read.rows[0]["value"] == 123.05643655283387
     assert read.rows[1]["where"] == "tt range_slow=0"
     assert read.rows[4]["unit"] == "-"
-    assert [row["view"] for row in read.rows] == ["extracted"] * 5 + ["model", "extracted", "extracted"]
-    assert read.rows[6]["value"] == 1.9481463523907732
+    assert [row["view"] for row in read.rows] == ["extracted"] * 5 + ["model"]
 
 
 def test_record_signoff_without_a_run_fails(tmp_path, capsys):
@@ -330,11 +381,15 @@ def test_record_signoff_keeps_rows_judged_on_a_statistic(tmp_path):
     assert judged["cal_match"]["unit"] == "-"
 
 
-def test_record_signoff_needs_the_figures_of_range_switch(tmp_path):
+def test_record_signoff_reads_no_post_log(tmp_path):
     run = fake_run(tmp_path / "run")
-    (run / "spec" / "range_switch" / "tt" / "post.log").write_text("settle_fast_to_slow_us = 1.9\n")
-    with pytest.raises(RecordError, match="no figure settle_slow_to_fast_us"):
-        datasheet.record_signoff(run, tmp_path / "out.csv")
+    shutil.rmtree(run / "spec" / "range_switch")
+    record = tmp_path / "signoff_slota.csv"
+    datasheet.record_signoff(run, record)
+    read = read_record(record, datasheet.SIGNOFF_COLUMNS, ("value",))
+    assert [row["row"] for row in read.rows] == [
+        "enc_250ns", "linearity", "undershoot_mismatch", "range_switch_peak", "m4_thermal_250ns",
+        "model_peak"]
 
 
 def test_record_signoff_refuses_garbled_values(tmp_path):
