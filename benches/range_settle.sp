@@ -30,7 +30,9 @@ print out > final.txt
 alterparam range_slow = $range_old
 alterparam range_flips=1
 reset
-tran 20n 215u 0 20n
+* 100 ns is as coarse as the figure allows: 20 ns gave the same settling time within 0.15 us.
+* The window runs past the row's 200 us, so that an unsettled run scores more than the limit.
+tran 100n 215u 0 100n
 let out = v(out)
 let range = v(range)
 wrdata settle.txt out range
