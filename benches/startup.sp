@@ -22,9 +22,10 @@ let in_v1r = v(in) - v(xdut.v1r)
 let core_in = v(xdut.core) - v(in)
 let vgf = v(xdut.vgf)
 print out in_v1r core_in vgf > final.txt
-* The step is 200 ns, since OUT moves slowly while the holder settles, and the pulse's
-* breakpoints and the truncation error give the 20 fC pulse its own fine steps.
-tran 200n 1.006m 0 200n
+* The step is 500 ns, since OUT moves slowly while the holder settles, and the pulse's
+* breakpoints and the truncation error give the 20 fC pulse its own fine steps. 20 ns gave the
+* same settling time within 1 ns and the same gain.
+tran 500n 1.006m 0 500n
 let out = v(out)
 let in_v1r = v(in) - v(xdut.v1r)
 let core_in = v(xdut.core) - v(in)

@@ -539,3 +539,90 @@ Holder's loop at 1 kHz in the 1 us range at fast_hot
    K1 alone runs lowest there. The switch is now 1 um long (2.3 kHz), and K1 is wider against K2,
    about 3 to 1 in place of 4.4 to 1 (3.4 kHz at 250 ns and 4.8 kHz at 1 us at fast_hot, 73 deg
    at fast_cold in the 1 us range, signoff sim blh_loop).
+
+Fifth pass: RANGE changes with the holder on
+============================================
+
+Runs named scratch here were made, as above, on copies of the sign-off decks at commit 407a491
+and on the working tree that became a5aee85. The op runs print the hold node at 0, 1 and 3 nA in
+both ranges, and the settling runs save HOLD, RD and A beside OUT.
+
+Hold voltages of the two ranges far apart
+   After a change from 250 ns to 1 us the second release's OUT sat 17 to 27 mV low 20 us later
+   and needed up to 696 us to come within 1 mV (review H1). The shaper amplifier's offset, SUM
+   4.1 mV above V1RF at tt, and the holder's own offset, OUT 1.0 to 2.1 mV below V1RF, drive a
+   current through Ri, which changes 4.4 times with RANGE, so the ranges' hold voltages lay 83 mV
+   apart at tt with 14.3 mV rms over 20 mismatch samples (scratch op runs), all of it in the
+   holder's slow direction. The amplifier's offset came from M6 at 0.55 uA per square against
+   the mirror's 3.1. The mirror is now two 45.7/1 um units a side, at M6's length and current
+   density, and the offset is -0.05 to -0.07 mV at every corner (op bench, sum_offset_mv).
+   shaper_pm moved from 66.5 to 68.3 deg at its worst (fast_hot, 1 us) and the 250 ns ENC at tt
+   rose by 0.55 e (signoff sim shaper_loop and noise_fast at 407a491). The ranges' hold voltages
+   now lie 14 to 29 mV apart over the corners (scratch op runs), and each RANGE edge steps the
+   hold node down (see below).
+
+Preset on the slow side at 3 nA
+   PG sat 18 mV (tt) to 98 mV (slow_cold) above the hold voltage that the 1 us range needs at
+   3 nA, so start-up and a raised BLH there started OUT low (review E1). Its step below REF less
+   the buffer's gate-source voltage came from a density ratio and moved from 0.05 to 0.27 V over
+   the corners. FR2 is now a replica of the buffer at its own density, and 0.25 uA from IB drops
+   across 1.2 MOhm of the correction resistor's poly below it, so the parked correction is about
+   0.3 uA out of SUM at every corner. PG lies 56 mV (slow_cold) to 245 mV (fast_hot) below that
+   hold voltage (scratch op runs). Start-up in the 1 us range at 3 nA takes 441.9 us at
+   slow_hot (signoff sim startup at 7aac78e's cells) against the review's 728 us.
+
+Range-edge step larger on one edge
+   The first inverter on RD had a standard PMOS of 0.84/2 um against an NMOS of 0.42/2 um. The
+   long standard PMOS has a threshold near 1 V, so the inverter switched at 0.39 of VDD, and a
+   rising RANGE (250 ns to 1 us, the direction that needs the step) gave 73 to 94 mV where a
+   falling one gave 155 to 173 mV (scratch settling runs with a 0.44 uA sink). Against a
+   difference of up to about 80 mV between the ranges at four sigma, that left no margin. A
+   standard PMOS three times wider moved the threshold only to 0.71 V at 1.8 V (scratch DC sweep).
+   With an lvt PMOS of 0.84/2 um the threshold is 0.49 of VDD at tt, ss and ff from 1.62 to
+   1.98 V, and both edges step the hold node by 115 to 146 mV over the corners.
+
+Settling bench measured the wrong direction
+   The first range_settle deck chose the start and the target range from a .csparam of
+   range_slow, which ngspice evaluates again after every reset. After the first alterparam the
+   transient ran the other direction, against the operating point of the range it started in.
+   The deck now reads the start once into control variables.
+
+No-pulse slip not caught
+   The fault that the review proposed, the delay's RC shorted so that no pulse comes, was tried
+   on a patched copy first. With the amplifier's offset trimmed, the holder's slow direction alone
+   brings a change from 250 ns to 1 us within 1 mV in 2.5 to 107.5 us over the five corners
+   (scratch settling runs), inside the 200 us of range_switch_settle, so the row cannot catch it
+   at the corners. The step is there for mismatch, where the ranges' difference reaches some
+   80 mV at four sigma and the slow direction would need several hundred microseconds. Three
+   more slips settled within 161 us: a sink ten times too wide, the sink's gate on VDD and an RC
+   ten times too long. They push HOLD to the bottom of its range and OUT up by 170 to 320 mV, so
+   range_switch_excursion and range_switch_peak would catch them. The planted fault is the
+   hold-off's phase slip (tests/faults/hold_off_phase.patch), which keeps A pulled up in the 1 us
+   range, and OUT is still 64 to 294 mV off at the end of the 210 us window at every corner.
+
+What limits range_switch_settle
+   From 250 ns to 1 us the hold node arrives at its target at the fast direction's full rate,
+   20 to 27 mV/us, and overshoots by 7 to 24 mV before the first stage has swung back. In the
+   1 us range that is 2 to 7 mV at OUT, which the slow sinks take 40 to 80 us to bring within
+   1 mV, and it sets the settling time in that direction. MSL's comment had given the cap as
+   0.2 uA (13 mV/us). It is 0.3 to 0.4 uA in the settling runs, and the comment now says so.
+
+CI over its 30 minutes
+   With the new rows the whole run of signoff/slota.toml took 31.7 minutes on eight cores
+   (signoff run at 7aac78e), and CI would have taken about 34. The start-up bench had run 1 ms at
+   a 20 ns step, 6 to 7 minutes a corner, and the RANGE-switch bench 84 us at 5 ns. Each of the
+   slow benches was run again at a coarser maximum step and kept where it gave the same figure
+   (signoff sim at tt and the worst corners, same cells):
+
+   - startup at 500 ns: 283.95 us at tt and 440.15 us at slow_hot against 283.95 and 440.16 us,
+     the same 20 fC gain, about a sixth of the time. The pulse's breakpoints and the truncation
+     error give the pulse its own fine steps.
+   - range_settle at 100 ns: 69.79 against 69.70 us at tt, 83.11 against 82.99 us at slow_cold.
+   - range_switch at 20 ns: the same settling and excursion. The peak error moves within 0.2
+     points (0.209% at 5 ns, 0.001% at 10 ns and 0.001% at 20 ns, fast_cold, 1 us to 250 ns),
+     so the finer step was no more exact, against a 2% row.
+   - undershoot at 50 ns: within 0.01 points of undershoot and 0.2% of peak.
+   - blh_burst at 50 ns: the shift within 1 uV.
+
+   Linearity and calibration at 5 ns in place of 2 ns saved too little to be worth it and were
+   left alone.

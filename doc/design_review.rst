@@ -9,7 +9,9 @@ C1 to C6 come from the review of the first cut, which read its netlists, its CI 
 summaries and spectra and ran one crossing. P1 to P6 come from the review of the revised plan.
 F1 to F6 come from the review of the first release, which read its netlists, layout plot,
 datasheet and records and ran scratch sweeps on a copy, and S1 to S5 from the review of the
-second-release plan, by hand calculation.
+second-release plan, by hand calculation. H1 to H6 come from the review of the second release,
+which read its netlists and ran scratch sweeps on a copy, and E1 to E4 from the review of the
+holder's planned repair, by hand.
 
 .. list-table::
    :header-rows: 1
@@ -275,3 +277,79 @@ second-release plan, by hand calculation.
      - The design claims no supply rejection from the holder.
      - not built in this step: the supply record with BLH high and low comes with the model and
        the records for the new modes
+   * - H1
+     - After a RANGE change from 250 ns to 1 us with BLH high, OUT sat 17 to 27 mV below its new
+       baseline 20 us later and needed 297 to 696 us to come within 1 mV, because the two ranges
+       need hold voltages 82 to 128 mV apart and that step lay in the holder's slow direction.
+       range_switch_peak measures each pulse from its own baseline and missed it.
+     - serious
+     - The shaper amplifier's mirror takes M6's length and density, which brings its offset
+       from 3.3 to 6.2 mV down to under 0.1 mV, so the ranges' hold voltages lie 14 to 29 mV
+       apart. Each RANGE edge steps the hold node down by 115 to 146 mV (a one-way 0.5 uA sink
+       for 4 to 6 us, timed by a poly and MIM RC), so the holder settles from the fast side.
+     - range_switch_settle and range_switch_settle_leak (own rows, both directions); the
+       datasheet's settling figures; the fault hold_off_phase; sum_offset_mv of the op bench
+   * - H2
+     - The start-up bench ran the 250 ns range only, and the holder's release is a timer whose
+       length moves 1.7 times over the corners, so slow_hot kept 63 us in the 1 us range.
+     - minor
+     - Start-up runs in the 1 us range at the slow corners and at 0 and 3 nA. The release stays
+       a timer: the lower preset costs a few microseconds of fast slew, and slow_hot keeps
+       about 50 us in every start-up row. Releasing on the CSA being settled was not built.
+     - startup_1us and startup_leak (own rows)
+   * - H3
+     - With the holder the 20 fC peak at fast_hot still falls 1.7% at 3 nA and 35% at 10 nA,
+       because the reset's drop closes the top of the CSA window.
+     - minor
+     - None in this release, which is specified for 0 to 3 nA.
+     - leak_peak at every corner; not built in this step: the leakage record to 10 nA comes
+       with the model and the records for the new modes
+   * - H4
+     - VDD reaches OUT at +20 dB near 1 MHz with BLH high or low, and the holder leaves slow
+       supply motion in place.
+     - minor
+     - As planned: the supply record and the datasheet's remedy.
+     - not built in this step: the supply record comes with the model and the records for the
+       new modes
+   * - H5
+     - Heavier trains and overload were run only on a copy: 300 kcps of 4.85 fC lifts the
+       baseline about 1 mV, and 2 pC at fast_hot holds OUT off for 138 us.
+     - minor
+     - None in the circuit. The figures belong in the rate and overload records.
+     - not built in this step: make rate and make overload come with the model and the records
+       for the new modes
+   * - H6
+     - blh_loop rebuilds the channel by hand to split the hold node, so it can drift from the
+       top level.
+     - minor
+     - blh_loop says beside its copy that the top level is copied there, and it now carries
+       every wire load of cells/slota.spice.
+     - reading benches/blh_loop.sp against cells/slota.spice
+   * - E1
+     - The preset PG lay on the slow side from about 2 nA in the 1 us range, so start-up there
+       at 3 nA took 670 us (slow_cold) and 728 us (slow_hot).
+     - serious
+     - PG is a replica of the buffer's gate-source voltage below REF, less 0.25 uA across
+       1.2 MOhm of the correction resistor's poly, a correction of about 0.3 uA out of SUM at
+       every corner, which is 56 to 245 mV of hold voltage below what 3 nA needs.
+     - startup_leak and range_switch_settle_leak (own rows)
+   * - E2
+     - Re-parking the hold node at the preset for a few microseconds does not reach it, and a
+       longer park leaves a ramp under the next pulse. A hold node for each range goes stale
+       with the leakage.
+     - serious
+     - The one-way timed sink of H1, with the fast direction held off while it runs.
+     - range_switch_settle, range_switch_peak, the fault hold_off_phase
+   * - E3
+     - Trimming the amplifier's offset by halving M6's current density would pull shaper_pm
+       below 55 deg.
+     - minor
+     - The mirror takes M6's length instead (two 45.7/1 um units a side). shaper_pm is at
+       least 68.3 deg and the 250 ns ENC rose by 0.55 e at tt.
+     - shaper_pm, enc_250ns
+   * - E4
+     - Ten settling runs of 250 us at a 5 ns step would push CI to about 32 minutes.
+     - minor
+     - The settling bench runs 215 us at a 100 ns step, and the start-up bench's step went
+       from 20 to 200 ns, each giving the figure of the finer step.
+     - CI wall time printed by .ci/run

@@ -40,11 +40,19 @@ With BLH high, the baseline holder (`cells/baseline_holder.spice`) holds the OUT
 reference line V1RF. It compares OUT with V1RF and feeds a slow correction current into the
 shaper's summing node. Its gain is much larger while OUT is above V1RF than below it, so the
 negative-going pulses barely move the correction. At power-up the hold node is parked at a
-preset just below its working value, so OUT sits a few millivolts above V1RF, until V1RF has
-come up and a further 200 to 350 us have passed, and the holder then settles in its fast
-direction. With BLH low the correction is disconnected and the hold node is parked at the same
-preset, which gives the first release's channel, and raising BLH later releases the holder at
-once. The benches drive BLH high through 1 kOhm.
+preset whose correction is about 0.3 uA out of the summing node, more than 3 nA of leakage needs
+in either range, until V1RF has come up and a further 200 to 350 us have passed. OUT therefore
+starts above V1RF and the holder settles in its fast direction. With BLH low the correction is
+disconnected and the hold node is parked at the same preset, which gives the first release's
+channel, and raising BLH later releases the holder at once, again from the fast side. The
+benches drive BLH through 1 kOhm.
+
+The two ranges need slightly different corrections, because the amplifier's and the holder's
+small offsets drive a current through Ri, which changes 4.4 times with RANGE. Each RANGE edge
+therefore pulls the hold node down by 115 to 146 mV, a 0.5 uA sink switched on for the 4 to 6 us
+that an RC of poly and MIM takes to follow RANGE, with the fast direction held off meanwhile.
+The hold node lands below either range's target, and OUT settles on the new range's baseline
+from the fast side.
 
 The test charge enters IN through Cinj (`cells/cal_inject.spice`), 100 fF made of two MIM units of
 Cf's size in series, so it tracks Cf. With CAL_EN high a transmission gate ties the injector to
@@ -284,6 +292,14 @@ time and undershoot of a 20 fC pulse at tt, 1.8 V, 27 C in the 250 ns range. It 
 `make noise` takes the same variables and prints ENC with each main group's share of the output
 noise power. Both refuse a VDD outside 1.62 to 1.98 V or a temperature outside -20 to 85 C, where
 the channel is specified, unless `ALLOW_OUTSIDE=1` is given (`--outside-range` of `slota.bench`).
+Both also take the channel's modes: `BLH=0|1` (default 1), `LEAK=1n` for the detector leakage
+and `CDET=1p` for the detector capacitance. A LEAK outside 0 to 10 nA or a CDET outside 0.5 to
+2 pF, where the CSA loop is shown stable, is refused unless `ALLOW_OUTSIDE=1` is given, and a
+garbled or negative value is always refused. `make tran CAL=0.2` replaces the detector charge
+with a falling CAL step of that many volts (above 0 and up to 0.4 V) with CAL_EN high, and the
+pulse is measured against the nominal 100 fF times the step. CAL cannot be combined with an
+explicit Q, and `make noise` does not take it. The first line of the output lists the modes that
+were simulated.
 CORNER picks the kit's process corner with typical resistors and capacitors, while
 signoff's corners move the passives as well. `VIEW=extracted` simulates
 `build/extracted/csa_core.spice` (written by `signoff extract signoff/csa_core.toml csa_core`)
