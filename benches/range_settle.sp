@@ -27,6 +27,10 @@ op
 let out = v(out)
 print out > final.txt
 
+* the shaper amplifier's input offset, in the new range
+let sum_offset_mv = (v(xdut.sum) - v(xdut.v1rf)) * 1000
+print sum_offset_mv
+
 alterparam range_slow = $range_old
 alterparam range_flips=1
 reset

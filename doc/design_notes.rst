@@ -569,7 +569,7 @@ Preset on the slow side at 3 nA
    across 1.2 MOhm of the correction resistor's poly below it, so the parked correction is about
    0.3 uA out of SUM at every corner. PG lies 56 mV (slow_cold) to 245 mV (fast_hot) below that
    hold voltage (scratch op runs). Start-up in the 1 us range at 3 nA takes 441.9 us at
-   slow_hot (signoff sim startup at 7aac78e's cells) against the review's 728 us.
+   slow_hot (startup_leak in the CI run at c77b1b1) against the review's 728 us.
 
 Range-edge step larger on one edge
    The first inverter on RD had a standard PMOS of 0.84/2 um against an NMOS of 0.42/2 um. The
@@ -604,8 +604,10 @@ What limits range_switch_settle
    From 250 ns to 1 us the hold node arrives at its target at the fast direction's full rate,
    20 to 27 mV/us, and overshoots by 7 to 24 mV before the first stage has swung back. In the
    1 us range that is 2 to 7 mV at OUT, which the slow sinks take 40 to 80 us to bring within
-   1 mV, and it sets the settling time in that direction. MSL's comment had given the cap as
-   0.2 uA (13 mV/us). It is 0.3 to 0.4 uA in the settling runs, and the comment now says so.
+   1 mV, and it sets the settling time in that direction: 41 to 97 us over the corners and
+   leakages (CI run at c77b1b1), and 64.1 to 76.7 us over 20 mismatch samples at tt (scratch run
+   of the settling bench). MSL's comment had given the cap as 0.2 uA (13 mV/us). It is 0.3 to
+   0.4 uA in the settling runs, and the comment now says so.
 
 CI over its 30 minutes
    With the new rows the whole run of signoff/slota.toml took 31.7 minutes on eight cores

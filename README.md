@@ -69,9 +69,9 @@ with the holder on.
 ## Results
 
 Every row of the specification and every own row is met at every corner, and `signoff run` on
-both configurations ends SIGNOFF PASS. The figures below come from one local run of `signoff run
-signoff/slota.toml` inside `.ci/run` on a fresh clone at commit 7bf7967 (SIGNOFF PASS, 26 minutes of
-31.1 for the whole of CI on eight cores), recorded in
+both configurations ends SIGNOFF PASS. The figures below come from the run of `signoff run
+signoff/slota.toml` inside `.ci/run` on a fresh clone at commit c77b1b1 with an empty HOME
+(SIGNOFF PASS, 1609 s for the whole of CI on eight cores), recorded in
 `doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
 from its extraction by Magic (capacitance only), the other blocks as schematics, and BLH is high
 in every bench but blh_off. model_peak compares the Verilog-A model, which has no holder and no
@@ -80,65 +80,81 @@ fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | View |
 |---|---|---|---|---|
-| enc_250ns | at most 300 e rms | 127.3 e | 141.7 e, fast_hot | extracted core |
-| enc_1us | at most 250 e rms | 155.2 e | 166.8 e, slow_hot | extracted core |
+| enc_250ns | at most 300 e rms | 127.8 e | 142.2 e, fast_hot | extracted core |
+| enc_1us | at most 250 e rms | 155.2 e | 166.9 e, slow_hot | extracted core |
 | enc_1us_stretch | at most 200 e rms at tt | 155.2 e | | extracted core (stretch, gates nothing) |
-| tpeak_250ns | 175 to 350 ns | 250.9 ns | 195.9 ns, fast_cold; 316.8 ns, slow_hot | extracted core |
-| tpeak_1us | 700 to 1400 ns | 987.9 ns | 766.3 ns, fast_cold; 1248 ns, slow_hot | extracted core |
-| gain_typical | 4.5 to 5.5 mV/fC at tt | 4.986 mV/fC | | extracted core |
-| gain | 3.75 to 6.25 mV/fC | 4.986 mV/fC | 4.282, slow_cold; 5.681, fast_cold | extracted core |
-| linearity | at most 2% of full scale | 0.12% (250 ns), 0.05% (1 us) | 0.79%, fast_hot, 250 ns | extracted core |
-| undershoot | at most 3% | 0.30% (250 ns) | 0.79%, fast_cold, 250 ns | extracted core |
-| undershoot_mismatch | at most 3%, 20 samples at tt | | 0.50%, sample 6, 250 ns | extracted core |
+| tpeak_250ns | 175 to 350 ns | 251.2 ns | 196.1 ns, fast_cold; 317.0 ns, slow_hot | extracted core |
+| tpeak_1us | 700 to 1400 ns | 986.8 ns | 765.5 ns, fast_cold; 1246 ns, slow_hot | extracted core |
+| gain_typical | 4.5 to 5.5 mV/fC at tt | 4.970 mV/fC | | extracted core |
+| gain | 3.75 to 6.25 mV/fC | 4.970 mV/fC | 4.272, slow_cold; 5.660, fast_cold | extracted core |
+| linearity | at most 2% of full scale | 0.10% (250 ns), 0.05% (1 us) | 0.76%, fast_hot, 1 us | extracted core |
+| undershoot | at most 3% | 0.35% (250 ns), 0.16% (1 us) | 0.85%, fast_cold, 250 ns | extracted core |
+| undershoot_mismatch | at most 3%, 20 samples at tt | | 0.54%, sample 6, 250 ns | extracted core |
 | csa_pm | at least 50 deg | 74.6 deg (0.5 pF) | 66.2 deg, slow_cold, 0.5 pF | extracted core |
-| shaper_pm | at least 55 deg | 74.9 deg (1 us) | 66.5 deg, fast_hot, 1 us | schematic |
-| startup | at most 500 us | 279.7 us | 435.3 us, slow_hot | extracted core |
+| shaper_pm | at least 55 deg | 100.7 deg (250 ns), 79.7 deg (1 us) | 68.3 deg, fast_hot, 1 us | schematic |
+| startup | at most 500 us, 250 ns range | 283.9 us | 440.2 us, slow_hot | extracted core |
+| startup_1us | at most 500 us, 1 us range, slow corners | | 424.7 us, slow_cold; 448.4 us, slow_hot | extracted core |
+| startup_leak | at most 500 us, 1 us range, 0 and 3 nA | 289.9 us (0 nA), 284.6 us (3 nA) | 451.6 us, slow_hot, 0 nA; 441.9 us, slow_hot, 3 nA | extracted core |
 | power | at most 2 mW at tt | 1.211 mW | | extracted core |
-| model_peak | at most 5% | 0.75% (250 ns), 2.44% (1 us) | 3.33%, fast_cold, 1 us | model against extracted core |
-| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.016% | 0.079%, fast_hot | extracted core |
-| range_switch_excursion | at most 200 mV after a RANGE change | 18.6 mV | 38.6 mV, fast_hot | extracted core |
+| model_peak | at most 5% | 0.76% (250 ns), 2.38% (1 us) | 3.26%, fast_cold, 1 us | model against extracted core |
+| range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.050% | 0.115%, slow_hot | extracted core |
+| range_switch_excursion | at most 200 mV after a RANGE change | 22.5 mV | 29.8 mV, fast_hot | extracted core |
+| range_switch_settle | at most 200 us to stay within 1 mV of the new range's operating point, 1 nA | 69.8 us (to 1 us), 11.9 us (to 250 ns) | 83.1 us, slow_cold, to 1 us; 17.5 us, slow_hot, to 250 ns | extracted core |
+| range_switch_settle_leak | the same at 0 and 3 nA, tt, slow_cold, slow_hot | 69.6 us (0 nA), 70.0 us (3 nA), to 1 us | 96.6 us, slow_cold, 3 nA, to 1 us; 17.6 us, slow_hot, 3 nA, to 250 ns | extracted core |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
-| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.067, 0.230 | | extracted core |
-| leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | 0.18% (250 ns), 0.52% (1 us) | 1.89%, slow_cold, 1 us | extracted core |
-| baseline_leak | at most 1 mV over 0, 1 and 3 nA | 0.007 mV (250 ns), 0.006 mV (1 us) | 0.032 mV, fast_hot, 250 ns | extracted core |
+| m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.068, 0.229 | | extracted core |
+| leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | 0.19% (250 ns), 0.51% (1 us) | 1.89%, slow_cold, 1 us | extracted core |
+| baseline_leak | at most 1 mV over 0, 1 and 3 nA | 0.007 mV (250 ns), 0.006 mV (1 us) | 0.021 mV, fast_hot, 250 ns | extracted core |
 | baseline_mismatch | sigma at most 1 mV, 20 samples at tt | 0.49 mV | | extracted core |
-| blh_pm | at least 60 deg | 85.0 deg (250 ns), 78.1 deg (1 us) | 73.3 deg, fast_cold, 1 us | schematic holder |
-| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | 0.122 mV | 0.214 mV, fast_hot | extracted core |
-| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | 2.12%, 2.93% | | extracted core |
-| blh_off_gain | 4.5 to 5.5 mV/fC at tt, BLH low | 5.013 mV/fC | | extracted core |
-| blh_off_tpeak_250ns | 175 to 350 ns at tt, BLH low | 248.9 ns | | extracted core |
-| blh_off_tpeak_1us | 700 to 1400 ns at tt, BLH low | 978.7 ns | | extracted core |
+| blh_pm | at least 60 deg | 84.9 deg (250 ns), 78.1 deg (1 us) | 73.2 deg, fast_cold, 1 us | schematic holder |
+| blh_burst | at most 1 mV in a 100 kcps train of 4.85 fC | 0.121 mV | 0.214 mV, fast_hot | extracted core |
+| blh_noise_share_250ns, blh_noise_share_1us | at most 3% at tt | 2.10%, 2.91% | | extracted core |
+| blh_off_gain | 4.5 to 5.5 mV/fC at tt, BLH low | 4.996 mV/fC | | extracted core |
+| blh_off_tpeak_250ns | 175 to 350 ns at tt, BLH low | 249.2 ns | | extracted core |
+| blh_off_tpeak_1us | 700 to 1400 ns at tt, BLH low | 977.7 ns | | extracted core |
 | cal_ratio_typical | 0.99 to 1.01 at tt | 0.994 | | extracted core |
-| cal_ratio | 0.84 to 1.16 | 0.994 | 0.867, fast_cold; 1.134, slow_cold | extracted core |
-| cal_match | sigma/mean at most 0.005, 20 samples at tt | 0.00040 | | extracted core |
-| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | 0.0000004% | 0.00002%, fast_hot | extracted core |
+| cal_ratio | 0.84 to 1.16 | 0.994 | 0.867, fast_cold; 1.133, slow_cold | extracted core |
+| cal_match | sigma/mean at most 0.005, 20 samples at tt | 0.00032 | | extracted core |
+| cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | 0.0000006% | 0.000003%, fast_hot | extracted core |
 
-After that run, blh_burst runs at tt, slow_hot and fast_hot only, the two corners with the largest
-shift beside tt, to keep CI under 30 minutes, and the linearity bench starts its pulses at 1 us
-in place of 2 us. Neither change touches the circuit.
+blh_burst runs at tt, slow_hot and fast_hot only, the two corners with the largest shift beside
+tt in the second release, to keep CI under 30 minutes. After that run, the range_settle bench
+also prints the shaper amplifier's offset (sum_offset_mv) at the new range's operating point, so
+that CI shows it at every corner. The print changes no simulation.
 
-Against the first release (123.1 e and 151.8 e at tt, 138.0 e and 166.9 e at the worst corner),
-the holder and the injector cost 4.2 e at 250 ns and 3.4 e at 1 us at tt. The holder holds OUT
-at V1RF with a mean offset of -1.43 mV and 0.49 mV rms over the 20 samples, while OUT itself
-still spreads by 3.51 mV rms with V1RF, which a tile shares among its channels. The holder's
-loop crosses unity gain between 3.4 kHz (fast_hot, 250 ns) and 31 kHz (fast_cold, 1 us). The model bench's peak error grew with the holder and
-the injector in the channel (0.17% and 1.47% at tt in the first release), because the model has
-neither yet.
+The shaper amplifier's mirror now runs at M6's length and current density, which takes the
+amplifier's systematic input offset (SUM less V1RF) from 3.3 to 6.2 mV down to -0.05 to
+-0.07 mV at every corner (`signoff sim signoff/slota.toml op --schematic` at each corner,
+before and after). It cost 0.5 e at 250 ns at tt and raised the worst shaper_pm from 66.5 to
+68.3 deg. Against the first release (123.1 e and 151.8 e at tt, 138.0 e and 166.9 e at the worst
+corner), the holder, the injector and the trim cost 4.7 e at 250 ns and 3.4 e at 1 us at tt. The
+holder holds OUT at V1RF with a mean offset of -1.43 mV and 0.49 mV rms over the 20 samples,
+while OUT itself still spreads by 3.51 mV rms with V1RF, which a tile shares among its channels.
+The holder's loop crosses unity gain between 3.3 kHz (fast_hot, 250 ns) and 31 kHz (fast_cold,
+1 us), read from the blh_loop runs of the same CI run. The model bench's
+peak error grew with the holder and the injector in the channel (0.17% and 1.47% at tt in the
+first release), because the model has neither yet.
 
-The same run caught the three planted circuit slips (`tests/faults/`): a third Ci unit lowers the
-gain, the Rd switch driven by the wrong phases of RANGE stretches the 250 ns peaking time, and
-the holder's transconductor with its inputs swapped runs the hold node to the end of its range,
-so the OUT baseline moves with the leakage and baseline_leak fails. The drawn core's own
-configuration catches its layout slip, a missing Mpz column, in LVS.
+After a RANGE change with BLH high, OUT comes back within 1 mV of the new range's operating
+point within 41 to 97 us from 250 ns to 1 us and within 9 to 18 us from 1 us to 250 ns, at 0, 1
+and 3 nA (range_switch_settle and range_switch_settle_leak above; the second release took up to
+696 us). The change from 250 ns to 1 us is set by the holder's fast direction overshooting by
+a few millivolts at OUT, which its slow direction brings back. A scratch run of the settling
+bench over 20 mismatch samples at tt gave 64.1 to 76.7 us from 250 ns to 1 us. The same run
+caught the four planted circuit slips (`tests/faults/`): a third Ci unit lowers the gain, the Rd
+switch driven by the wrong phases of RANGE stretches the 250 ns peaking time, the holder's
+transconductor with its inputs swapped moves the OUT baseline with the leakage (baseline_leak),
+and a hold-off pull-up driven by the wrong delayed phase keeps the fast direction off in the
+1 us range, so OUT never settles after a change to 1 us (range_switch_settle). The drawn core's
+own configuration catches its layout slip, a missing Mpz column, in LVS. The slip that the
+review proposed, the range-edge delay shorted so that no step comes, is not caught by any row:
+with the offset trimmed, the holder settles a change without the step within 108 us at every
+corner, and the step is there for mismatch (see the design notes).
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
-peak of a simulated 1 fC pulse. After a change from 1 us to 250 ns OUT settles within 1 mV of its
-new baseline in at most 10.5 us (slow_cold). After a change from 250 ns to 1 us the holder has to
-find the new range's correction, and OUT is still more than 1 mV from the new baseline at the
-pulse 20 us later at every corner, while that pulse's peak is within 0.079% of the static one.
-The drawn core alone passes `signoff run signoff/csa_core.toml`: Magic and KLayout DRC clean,
-netgen LVS match, 10945 um2, 1152 fF of wiring, and core_pm 66.2 deg at slow_cold with 0.5 pF,
-now with the injector's Cinj at IN (in the same CI run). `signoff/pending` lists what is still
+peak of a simulated 1 fC pulse. The drawn core alone passes `signoff run signoff/csa_core.toml`:
+Magic and KLayout DRC clean, netgen LVS match, 10945 um2, 1152 fF of wiring, and core_pm
+66.2 deg at slow_cold with 0.5 pF (in the same CI run). `signoff/pending` lists what is still
 open.
 
 At the crossings that the locked corners leave out (`make crossings` at 3f815db, before the holder
@@ -317,7 +333,7 @@ failure.
 `make crossings` runs each bench once at the crossings of the specification's ranges that the
 locked corners leave out (`benches/crossings.toml`, outside CI) and writes the table to
 `build/crossings/table.md`. `make test` runs the pytest suite, builds the layout and then runs
-`signoff run` on each configuration in `signoff/`. With eight cores this takes about 25 minutes.
+`signoff run` on each configuration in `signoff/`. With eight cores this takes about 27 minutes.
 
 The records behind the datasheet are make targets too long for CI. Each writes a CSV in
 `doc/records/` whose first line names the target, the commit and the date, and most draw a plot
@@ -349,7 +365,7 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is li
 | `benches/` | plain ngspice decks, one for each bench, with a shared fixture |
 | `layout/` | the klayout.db script that draws csa_core, and the script that plots it |
 | `model/` | the Verilog-A model |
-| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, OUT baseline and 20 fC peak over 0, 1 and 3 nA of leakage, OUT baseline through a pulse train, test-charge to detector-charge ratios and CAL_EN isolation, bench runner, crossings table, model fit and bench, rate and linearity records, datasheet |
+| `slota/` | sizing, ENC and noise shares, pulse, loop, linearity, settling and RANGE-switch measurements, OUT baseline and 20 fC peak over 0, 1 and 3 nA of leakage, OUT baseline through a pulse train, settling after a RANGE change against the new range's operating point, test-charge to detector-charge ratios and CAL_EN isolation, bench runner, crossings table, model fit and bench, rate and linearity records, datasheet |
 | `signoff/` | the channel's and the drawn core's sign-off configurations, the locked limits and the pending list |
 | `doc/` | datasheet, records and plots, design review table, design notes |
-| `tests/` | pytest tests of the measurement scripts and the fit, their inputs in `tests/cases/`, and the planted faults (two circuit slips and one layout slip) in `tests/faults/` |
+| `tests/` | pytest tests of the measurement scripts and the fit, their inputs in `tests/cases/`, and the planted faults (four circuit slips and one layout slip) in `tests/faults/` |
