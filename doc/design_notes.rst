@@ -589,16 +589,18 @@ Settling bench measured the wrong direction
 
 No-pulse slip not caught
    The fault that the review proposed, the delay's RC shorted so that no pulse comes, was tried
-   on a patched copy first. With the amplifier's offset trimmed, the holder's slow direction alone
-   brings a change from 250 ns to 1 us within 1 mV in 2.5 to 107.5 us over the five corners
-   (scratch settling runs), inside the 200 us of range_switch_settle, so the row cannot catch it
-   at the corners. The step is there for mismatch, where the ranges' difference reaches some
-   80 mV at four sigma and the slow direction would need several hundred microseconds. Three
-   more slips settled within 161 us: a sink ten times too wide, the sink's gate on VDD and an RC
-   ten times too long. They push HOLD to the bottom of its range and OUT up by 170 to 320 mV, so
-   range_switch_excursion and range_switch_peak would catch them. The planted fault is the
-   hold-off's phase slip (tests/faults/hold_off_phase.patch), which keeps A pulled up in the 1 us
-   range, and OUT is still 64 to 294 mV off at the end of the 210 us window at every corner.
+   on a patched copy first. With the amplifier's offset trimmed, the holder's slow direction
+   alone brings a change from 250 ns to 1 us within 1 mV in 2.5 to 107.5 us over the five
+   corners (scratch settling runs), inside the 200 us of range_switch_settle, so the row cannot
+   catch it at the corners. No other row was run on it. The step is there for mismatch, where
+   the ranges' difference reaches some 80 mV at four sigma, and the slow direction alone took
+   297 to 696 us for the 82 to 128 mV of the second release. Three more slips settled within
+   161 us: a sink ten times too wide, the sink's gate on VDD and an RC ten times too long. They
+   push HOLD to the bottom of its range and OUT up by 88 mV (slow_cold) to 324 mV (fast_hot) in
+   the settling runs, past range_switch_excursion's 200 mV at tt, fast_cold and fast_hot,
+   although that row's own bench was not run on them. The planted fault is the hold-off's phase
+   slip (tests/faults/hold_off_phase.patch), which keeps A pulled up in the 1 us range, and OUT
+   is still 64 to 294 mV off at the end of the 210 us window at every corner.
 
 What limits range_switch_settle
    From 250 ns to 1 us the hold node arrives at its target at the fast direction's full rate,

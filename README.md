@@ -147,9 +147,10 @@ transconductor with its inputs swapped moves the OUT baseline with the leakage (
 and a hold-off pull-up driven by the wrong delayed phase keeps the fast direction off in the
 1 us range, so OUT never settles after a change to 1 us (range_switch_settle). The drawn core's
 own configuration catches its layout slip, a missing Mpz column, in LVS. The slip that the
-review proposed, the range-edge delay shorted so that no step comes, is not caught by any row:
-with the offset trimmed, the holder settles a change without the step within 108 us at every
-corner, and the step is there for mismatch (see the design notes).
+review proposed, the range-edge delay shorted so that no step comes, is not caught by
+range_switch_settle, and no other row was run on it: with the offset trimmed, the holder settles
+a change without the step within 108 us at every corner, and the step is there for mismatch
+(see the design notes).
 
 ENC is an untrimmed .noise estimate: the output noise integrated from 1 Hz to 1 GHz, divided by the
 peak of a simulated 1 fC pulse. The drawn core alone passes `signoff run signoff/csa_core.toml`:
