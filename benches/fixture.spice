@@ -34,9 +34,10 @@ fleak in 0 vleaksense {sqrt(leak/leak_floor)}
 vrange rangedrive 0 pulse({range_slow*vdd} {(range_slow + range_flips*(1 - 2*range_slow))*vdd} {range_flip} 1n 1n)
 rrange rangedrive range 1k
 
-* BLH through 1 kOhm, high unless blh_on is 0
-.param blh_on=1
-vblh blhdrive 0 {blh_on*vdd}
+* BLH through 1 kOhm with 1 ns edges, high unless blh_on is 0, flipped at blh_flip when
+* blh_flips is 1
+.param blh_on=1 blh_flips=0 blh_flip=0
+vblh blhdrive 0 pulse({blh_on*vdd} {(blh_on + blh_flips*(1 - 2*blh_on))*vdd} {blh_flip} 1n 1n)
 rblh blhdrive blh 1k
 
 * test charge: CAL from the generator through 50 Ohm with 5 ns edges, stepping from cal_high

@@ -611,6 +611,20 @@ What limits range_switch_settle
    of the settling bench). MSL's comment had given the cap as 0.2 uA (13 mV/us). It is 0.3 to
    0.4 uA in the settling runs, and the comment now says so.
 
+Raised BLH described but not run
+   The README and the datasheet said that raising BLH releases the holder "again from the fast
+   side", but no bench raised BLH: blh_off holds it low throughout. A scratch copy of the new
+   blh_settle bench (BLH raised 5 us into a 400 us run from the operating point with BLH low, at
+   every corner, 0 and 3 nA, on the tree of commit aea4912) showed that the preset's correction
+   lifts OUT to 4 to 19 mV above its target in the 250 ns range and 6 to 70 mV in the 1 us
+   range, and that in the
+   1 us range OUT then passes V1RF by 2 to 6 mV, as after a RANGE change, and the last
+   millivolts come back in the slow direction. OUT stays within 1 mV after 3.3 to 15.6 us
+   (250 ns) and 46.5 to 79.7 us (1 us, longest at slow_cold and 3 nA). The docs now say so, and
+   the row blh_raise_settle (at most 200 us, as range_switch_settle) holds it at tt, slow_cold
+   and slow_hot, the three corners where the scratch run was longest. The bench's 100 ns step
+   gave the same figures within 0.1 us as 20 ns at tt in the 1 us range (signoff sim).
+
 CI over its 30 minutes
    With the new rows the whole run of signoff/slota.toml took 31.7 minutes on eight cores
    (signoff run at 7aac78e), and CI would have taken about 34. The start-up bench had run 1 ms at

@@ -332,7 +332,7 @@ holder's planned repair, by hand.
      - PG is a replica of the buffer's gate-source voltage below REF, less 0.25 uA across
        1.2 MOhm of the correction resistor's poly, a correction of about 0.3 uA out of SUM at
        every corner, which is 56 to 245 mV of hold voltage below what 3 nA needs.
-     - startup_leak and range_switch_settle_leak (own rows)
+     - startup_leak, range_switch_settle_leak and blh_raise_settle (own rows)
    * - E2
      - Re-parking the hold node at the preset for a few microseconds does not reach it, and a
        longer park leaves a ramp under the next pulse. A hold node for each range goes stale
@@ -351,5 +351,5 @@ holder's planned repair, by hand.
      - Ten settling runs of 250 us at a 5 ns step would push CI to about 32 minutes.
      - minor
      - The settling bench runs 215 us at a 100 ns step, and the start-up bench's step went
-       from 20 to 200 ns, each giving the figure of the finer step.
+       from 20 to 500 ns, each giving the figure of the finer step.
      - CI wall time printed by .ci/run

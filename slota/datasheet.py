@@ -105,6 +105,14 @@ CHARACTERISTICS = (
      "1 us to 250 ns, BLH high, 0 nA", 1),
     ("OUT settling after a RANGE change", "range_switch_settle_leak", {"range_slow": "1", "leak": "3n"},
      "1 us to 250 ns, BLH high, 3 nA", 1),
+    ("OUT settling after BLH is raised", "blh_raise_settle", {"range_slow": "0", "leak": "0"},
+     "250 ns, 0 nA, from the settled state with BLH low, within 1 mV", 1),
+    ("OUT settling after BLH is raised", "blh_raise_settle", {"range_slow": "0", "leak": "3n"},
+     "250 ns, 3 nA, from the settled state with BLH low, within 1 mV", 1),
+    ("OUT settling after BLH is raised", "blh_raise_settle", {"range_slow": "1", "leak": "0"},
+     "1 us, 0 nA, from the settled state with BLH low, within 1 mV", 1),
+    ("OUT settling after BLH is raised", "blh_raise_settle", {"range_slow": "1", "leak": "3n"},
+     "1 us, 3 nA, from the settled state with BLH low, within 1 mV", 1),
     ("Peak error after a RANGE change", "range_switch_peak", {}, "20 fC, 20 us after the change", 3),
     ("OUT excursion after a RANGE change", "range_switch_excursion", {}, "", 1),
     ("20 fC peak change with leakage", "leak_peak", {"range_slow": "0"},
@@ -597,9 +605,15 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "33 mV (3 nA) in the 1 us range. Once released, OUT comes down to V1RF in "
         "the fast direction within the start-up times in the table. With BLH low the correction "
         "is disconnected and the hold node is parked at the same preset, which gives the first "
-        "release's channel. Raising BLH releases the holder at once, so OUT steps by the "
-        "preset's correction and then settles in the fast direction. The testbenches drive BLH "
-        "through 1 kOhm.")
+        "release's channel. Raising BLH releases the holder at once: the preset's correction "
+        "lifts OUT above V1RF, by up to 19 mV in the 250 ns range and up to 70 mV in the 1 us "
+        "range, and the holder brings it down in the fast direction. In the 1 us range OUT "
+        "passes V1RF by 2 to 6 mV on the way, and those last millivolts come back in the slow "
+        "direction, which sets the settling time (blh_raise_settle in the table: 3 to 16 us in "
+        "the 250 ns range and 47 to 80 us in the 1 us range, at 0 and 3 nA, in runs of the "
+        "blh_settle bench at every corner, from a scratch copy of it with a 400 us window on "
+        "the tree of commit aea4912, "
+        "outside CI). The testbenches drive BLH through 1 kOhm.")
     add("")
     add("Each RANGE edge pulls the hold node down by a fixed step of about 0.12 to 0.15 V. A "
         "0.5 uA sink is switched onto it for about 4 to 6 us, timed by an RC of poly resistor "

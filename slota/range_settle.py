@@ -1,4 +1,4 @@
-"""Settling of the shaper output after a RANGE change, against the new range's operating point."""
+"""Settling of the shaper output after a RANGE or BLH change, against the new operating point."""
 
 from __future__ import annotations
 
@@ -12,14 +12,23 @@ from slota.waveform import (InputError, Parser, Report, positive_float, read_tab
                             run_cli)
 
 
+# what each pin's rising and falling edges do
+PINS = {"RANGE": ("from 250 ns to 1 us", "from 1 us to 250 ns"),
+        "BLH": ("raised, holder on", "lowered, holder off")}
+
+
 def parser() -> Parser:
     p = Parser(prog="python -m slota.range_settle", description=__doc__.split("\n\n")[0])
-    p.add_argument("tran", help="transient wrdata file: time, out, range, with one RANGE change")
-    p.add_argument("final", help="'out = value' line: the operating point of the new range")
+    p.add_argument("tran", help="transient wrdata file: time, out and the pin, with one change of "
+                   "the pin")
+    p.add_argument("final", help="'out = value' line: the operating point after the change")
     p.add_argument("--band", type=positive_float, required=True,
                    help="settling band around the new operating point, V")
     p.add_argument("--out-column", default="out", help="output column (default out)")
-    p.add_argument("--range-column", default="range", help="RANGE column (default range)")
+    p.add_argument("--pin", choices=PINS, default="RANGE",
+                   help="the pin that changes, RANGE or BLH (default RANGE)")
+    p.add_argument("--pin-column", default=None,
+                   help="the pin's column (default its name in lower case)")
     return p
 
 
@@ -27,7 +36,8 @@ def compute(args) -> Report:
     table = read_table(args.tran, min_rows=2)
     t = table.scale
     out = table.column(args.out_column)
-    direction, change = find_change(t, table.column(args.range_column), str(args.tran))
+    column = args.pin_column or args.pin.lower()
+    direction, change = find_change(t, table.column(column), str(args.tran), args.pin)
     finals = read_values(args.final)
     if args.out_column not in finals:
         raise InputError(f"{args.final}: no value of {args.out_column!r}")
@@ -46,9 +56,9 @@ def compute(args) -> Report:
     report.figure("settle_us", ((when if settled else end) - change) * 1e6)
     report.figure("excursion_mv", abs(error[k]) * 1e3)
     report.figure("end_error_mv", abs(out[-1] - target) * 1e3)
-    words = "250 ns to 1 us" if direction == RISING else "1 us to 250 ns"
-    report.remark(f"RANGE from {words} at {change * 1e6:.3f} us; band {args.band * 1e3:g} mV "
-                  f"around the new operating point {target:.6f} V; largest excursion "
+    report.remark(f"{args.pin} {PINS[args.pin][direction != RISING]} at {change * 1e6:.3f} us; "
+                  f"band {args.band * 1e3:g} mV around the new operating point {target:.6f} V; "
+                  "largest excursion "
                   f"{error[k] * 1e3:+.2f} mV")
     if not settled:
         report.remark(f"OUT is still more than {args.band * 1e3:g} mV from the new operating "

@@ -37,18 +37,18 @@ class Direction:
     static_peak_mv: float
 
 
-def find_change(time, level, path: str) -> tuple[str, float]:
-    """Direction and time of the one RANGE edge, taken where it crosses half its swing."""
+def find_change(time, level, path: str, pin: str = "RANGE") -> tuple[str, float]:
+    """Direction and time of the pin's one edge, taken where it crosses half its swing."""
     low, high = float(np.min(level)), float(np.max(level))
     swing = high - low
     if not swing > 0.5 * max(abs(low), abs(high)):
-        raise InputError(f"{path}: RANGE never changes (it stays between {low:.4g} and "
+        raise InputError(f"{path}: {pin} never changes (it stays between {low:.4g} and "
                          f"{high:.4g} V)")
     middle = 0.5 * (low + high)
     above = level > middle
     edges = np.nonzero(above[1:] != above[:-1])[0]
     if edges.size != 1:
-        raise InputError(f"{path}: RANGE crosses half its swing {edges.size} times; "
+        raise InputError(f"{path}: {pin} crosses half its swing {edges.size} times; "
                          "expected one change")
     i = int(edges[0])
     fraction = (middle - level[i]) / (level[i + 1] - level[i])

@@ -21,7 +21,8 @@ CHANNEL_PINS = ("IN", "OUT", "RANGE", "BLH", "CAL", "CAL_EN", "IREF", "VDD", "VS
 MODE_ROWS = ("leak_peak", "baseline_leak", "baseline_mismatch", "blh_pm", "blh_burst",
              "blh_noise_share_250ns", "blh_noise_share_1us", "blh_off_gain", "blh_off_tpeak_250ns",
              "blh_off_tpeak_1us", "cal_ratio_typical", "cal_ratio", "cal_match", "cal_isolation",
-             "range_switch_settle", "range_switch_settle_leak", "startup_1us", "startup_leak")
+             "range_switch_settle", "range_switch_settle_leak", "startup_1us", "startup_leak",
+             "blh_raise_settle")
 
 
 def tiny_png(path):

@@ -1,4 +1,4 @@
-"""Settling after a RANGE change, on traces with known answers."""
+"""Settling after a RANGE or BLH change, on traces with known answers."""
 
 import math
 
@@ -19,14 +19,14 @@ EDGE = CHANGE + 10e-9
 def write_run(tmp_path, write_table):
     """write_run(rising, step_v, tau_s) -> (trace, final): OUT steps at the edge and decays."""
     def write(rising=True, step=20e-3, tau=10e-6, levels=None, target=TARGET, name="run",
-              final_text=None):
+              final_text=None, pin="range"):
         t = np.arange(0.0, END, 20e-9)
         old = TARGET - 2e-3
         out = np.where(t < EDGE, old, target + step * np.exp(-np.clip(t - EDGE, 0, None) / tau))
         if levels is None:
             low, high = (0.0, 1.8) if rising else (1.8, 0.0)
             levels = np.interp(t, [0, CHANGE, CHANGE + 1e-9, 1], [low, low, high, high])
-        trace = write_table(tmp_path / f"{name}.txt", ["time", "out", "range"], t, out, levels)
+        trace = write_table(tmp_path / f"{name}.txt", ["time", "out", pin], t, out, levels)
         final = tmp_path / f"{name}_final.txt"
         final.write_text(final_text if final_text is not None else f"out = {target!r}\n")
         return trace, final
@@ -115,6 +115,22 @@ def test_missing_column_fails(cli, tmp_path, write_table):
     final = tmp_path / "final.txt"
     final.write_text("out = 1.25\n")
     cli(range_settle.main, trace, final, "--band", BAND).assert_failed()
+
+
+def test_blh_pin_reads_its_own_column(cli, write_run):
+    # a BLH trace has a blh column and no range column; the remark names the pin and the edge
+    trace, final = write_run(True, -30e-3, 10e-6, pin="blh")
+    run = cli(range_settle.main, trace, final, "--band", BAND, "--pin", "BLH")
+    assert run.code == 0, run.err
+    assert run.figures["settle_us"] == pytest.approx(10 * math.log(30), rel=2e-3)
+    assert "BLH raised, holder on" in run.out and "250 ns" not in run.out
+    # without --pin it looks for RANGE's column and fails
+    cli(range_settle.main, trace, final, "--band", BAND).assert_failed()
+
+
+def test_unknown_pin_is_refused(cli, write_run):
+    run = cli(range_settle.main, *write_run(), "--band", BAND, "--pin", "CAL")
+    assert run.code == 2
 
 
 @pytest.mark.parametrize("band", ["0", "-1e-3", "x"])
