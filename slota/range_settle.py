@@ -26,9 +26,8 @@ def parser() -> Parser:
                    help="settling band around the new operating point, V")
     p.add_argument("--out-column", default="out", help="output column (default out)")
     p.add_argument("--pin", choices=PINS, default="RANGE",
-                   help="the pin that changes, RANGE or BLH (default RANGE)")
-    p.add_argument("--pin-column", default=None,
-                   help="the pin's column (default its name in lower case)")
+                   help="the pin that changes, RANGE or BLH, read from the column of its name in "
+                   "lower case (default RANGE)")
     return p
 
 
@@ -36,8 +35,7 @@ def compute(args) -> Report:
     table = read_table(args.tran, min_rows=2)
     t = table.scale
     out = table.column(args.out_column)
-    column = args.pin_column or args.pin.lower()
-    direction, change = find_change(t, table.column(column), str(args.tran), args.pin)
+    direction, change = find_change(t, table.column(args.pin.lower()), str(args.tran), args.pin)
     finals = read_values(args.final)
     if args.out_column not in finals:
         raise InputError(f"{args.final}: no value of {args.out_column!r}")
