@@ -609,11 +609,10 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "lifts OUT above V1RF, by up to 19 mV in the 250 ns range and up to 70 mV in the 1 us "
         "range, and the holder brings it down in the fast direction. In the 1 us range OUT "
         "passes V1RF by 2 to 6 mV on the way, and those last millivolts come back in the slow "
-        "direction, which sets the settling time (blh_raise_settle in the table: 3 to 16 us in "
-        "the 250 ns range and 47 to 80 us in the 1 us range, at 0 and 3 nA, in runs of the "
-        "blh_settle bench at every corner, from a scratch copy of it with a 400 us window on "
-        "the tree of commit aea4912, "
-        "outside CI). The testbenches drive BLH through 1 kOhm.")
+        "direction, which sets the settling time (blh_raise_settle in the table, at tt, "
+        "slow_cold and slow_hot; the OUT levels and the fast corners, 5 to 62 us, come from a "
+        "scratch copy of the blh_settle bench with a 400 us window at every corner on the tree "
+        "of commit aea4912, outside CI). The testbenches drive BLH through 1 kOhm.")
     add("")
     add("Each RANGE edge pulls the hold node down by a fixed step of about 0.12 to 0.15 V. A "
         "0.5 uA sink is switched onto it for about 4 to 6 us, timed by an RC of poly resistor "

@@ -47,9 +47,9 @@ disconnected and the hold node is parked at the same preset, which gives the fir
 channel. Raising BLH later releases the holder at once: the preset's correction lifts OUT above
 V1RF and the holder brings it down in its fast direction, within 3 to 16 us in the 250 ns range
 and 47 to 80 us in the 1 us range at 0 and 3 nA, where OUT passes V1RF by a few millivolts that
-the slow direction brings back (a scratch copy of the blh_settle bench with a 400 us window, at
-every corner on the tree of commit aea4912, outside CI; the row blh_raise_settle holds it at tt,
-slow_cold and slow_hot in CI). The benches drive BLH through 1 kOhm.
+the slow direction brings back (blh_raise_settle in the run below at tt, slow_cold and
+slow_hot, and a scratch copy of its bench with a 400 us window at every corner on the tree of
+commit aea4912, outside CI). The benches drive BLH through 1 kOhm.
 
 The two ranges need slightly different corrections, because the amplifier's and the holder's
 small offsets drive a current through Ri, which changes 4.4 times with RANGE. Each RANGE edge
@@ -74,8 +74,8 @@ with the holder on.
 
 Every row of the specification and every own row is met at every corner, and `signoff run` on
 both configurations ends SIGNOFF PASS. The figures below come from the run of `signoff run
-signoff/slota.toml` inside `.ci/run` on a fresh clone at commit c77b1b1 with an empty HOME
-(SIGNOFF PASS, 1609 s for the whole of CI on eight cores), recorded in
+signoff/slota.toml` inside `.ci/run` on a fresh clone at commit 139682e with an empty HOME
+(SIGNOFF PASS, 1579 s for the whole of CI on eight cores), recorded in
 `doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
 from its extraction by Magic (capacitance only), the other blocks as schematics, and BLH is high
 in every bench but blh_off. model_peak compares the Verilog-A model, which has no holder and no
@@ -105,7 +105,7 @@ fast_cold and fast_hot.
 | range_switch_excursion | at most 200 mV after a RANGE change | 22.5 mV | 29.8 mV, fast_hot | extracted core |
 | range_switch_settle | at most 200 us to stay within 1 mV of the new range's operating point, 1 nA | 69.8 us (to 1 us), 11.9 us (to 250 ns) | 83.1 us, slow_cold, to 1 us; 17.5 us, slow_hot, to 250 ns | extracted core |
 | range_switch_settle_leak | the same at 0 and 3 nA, tt, slow_cold, slow_hot | 69.6 us (0 nA), 70.0 us (3 nA), to 1 us | 96.6 us, slow_cold, 3 nA, to 1 us; 17.6 us, slow_hot, 3 nA, to 250 ns | extracted core |
-| blh_raise_settle | at most 200 us after BLH is raised, both ranges, 0 and 3 nA, tt, slow_cold, slow_hot | 11.1 us (250 ns), 71.3 us (1 us), 0 nA; 6.2 us, 66.3 us, 3 nA | 79.7 us, slow_cold, 1 us, 3 nA (scratch run) | extracted core; not in the run at c77b1b1 (see below) |
+| blh_raise_settle | at most 200 us after BLH is raised, both ranges, 0 and 3 nA, tt, slow_cold, slow_hot | 11.1 us (250 ns), 71.3 us (1 us), 0 nA; 6.2 us, 66.3 us, 3 nA | 79.7 us, slow_cold, 1 us, 3 nA | extracted core |
 | m4_thermal_250ns, m4_thermal_1us | at most 0.5 at tt | 0.396, 0.396 | | extracted core |
 | m4_flicker_250ns, m4_flicker_1us | at most 0.5 at tt | 0.068, 0.229 | | extracted core |
 | leak_peak | at most 2%, 20 fC at 0 and 3 nA against 1 nA | 0.19% (250 ns), 0.51% (1 us) | 1.89%, slow_cold, 1 us | extracted core |
@@ -122,15 +122,10 @@ fast_cold and fast_hot.
 | cal_match | sigma/mean at most 0.005, 20 samples at tt | 0.00032 | | extracted core |
 | cal_isolation | at most 0.2% of a 20 fC peak, CAL_EN low | 0.0000006% | 0.000003%, fast_hot | extracted core |
 
-blh_raise_settle came after that run. Its tt figures are from `signoff sim signoff/slota.toml
-blh_settle --corner tt` on the tree of commit aea4912 with the bench added, and its worst corner
-from a scratch copy of that bench with a 400 us window at every corner on the same tree; the
-closing CI run of the change prints the row at all three corners.
-
 blh_burst runs at tt, slow_hot and fast_hot only, the two corners with the largest shift beside
-tt in the second release, to keep CI under 30 minutes. After that run, the range_settle bench
-also prints the shaper amplifier's offset (sum_offset_mv) at the new range's operating point, so
-that CI shows it at every corner. The print changes no simulation.
+tt in the second release, to keep CI under 30 minutes. The range_settle bench also prints the
+shaper amplifier's offset (sum_offset_mv) at the new range's operating point, so that CI shows it
+at every corner: -0.047 to -0.074 mV in that run.
 
 The shaper amplifier's mirror now runs at M6's length and current density, which takes the
 amplifier's systematic input offset (SUM less V1RF) from 3.3 to 6.2 mV down to -0.05 to
