@@ -32,7 +32,8 @@ CROSSING_FIGURES := '^op\.(a_v|vgf_v|core_v|margin_)' '^pulse_.*\.(tpeak|gain_mv
 	'^linearity\.inl' '^undershoot\.undershoot' '_loop\.(pm|ugf)' '^noise_.*\.enc' \
 	'^range_switch\.(settle_us|excursion_mv|peak_error_pct)' '^startup\.settle_us'
 
-.PHONY: all tran noise test pytest signoff layout layout-png crossings pex model rate linearity datasheet clean
+.PHONY: all tran noise test pytest signoff layout layout-png crossings pex model rate linearity supply \
+	overload datasheet clean
 
 all: test
 
@@ -129,6 +130,14 @@ rate: $(VENV)/ready layout
 linearity: $(VENV)/ready layout
 	signoff extract signoff/csa_core.toml csa_core
 	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.linearity_record
+
+# VDD to OUT at every sign-off corner, both ranges and BLH levels, with the VDD noise for +10% ENC
+supply: $(VENV)/ready layout
+	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.supply record
+
+# OUT's recovery after 400 fC and 2 pC at tt, slow_cold and fast_hot, both ranges, BLH high
+overload: $(VENV)/ready layout
+	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.overload record
 
 clean:
 	rm -rf build $(VENV)

@@ -10,7 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from slota import netlist
-from slota.pulse import measure
+from slota.pulse import Pulse, measure
 from slota.view import bound_figure
 from slota.waveform import (InputError, Parser, Report, check_trace, finite_float,
                             positive_float, read_table, read_values, run_cli)
@@ -228,6 +228,14 @@ def fractions(summary: Summary, members: dict[str, list[str]], input_group: str,
             for name in sources}
 
 
+def equivalent_charge(vrms: float, pulse: Pulse, what: str = "pulse") -> float:
+    """ENC in electrons: output rms noise over the negative pulse's gain per electron."""
+    if pulse.amplitude <= 0:
+        raise InputError(f"{what}: the pulse does not go negative "
+                         f"(amplitude {pulse.amplitude!r} V); no ENC without a gain")
+    return vrms / (pulse.amplitude / (pulse.charge / ELECTRON))
+
+
 def parser() -> Parser:
     p = Parser(prog="python -m slota.enc", description=__doc__.split("\n\n")[0])
     p.add_argument("--noise", required=True, help="wrdata file: frequency, onoise_spectrum")
@@ -292,12 +300,8 @@ def compute(args) -> Report:
     trace = read_table(args.pulse, min_rows=2)
     _, out = trace.pick(args.pulse_column, default="out")
     pulse = measure(trace.scale, out, args.start, args.charge, "negative")
-    if pulse.amplitude <= 0:
-        raise InputError(f"{args.pulse}: the pulse does not go negative "
-                         f"(amplitude {pulse.amplitude!r} V); no ENC without a gain")
+    enc = equivalent_charge(vrms, pulse, str(args.pulse))
     electrons = args.charge / ELECTRON
-    volts_per_electron = pulse.amplitude / electrons
-    enc = vrms / volts_per_electron
 
     shares: dict[str, float] = {}
     lambdas: dict[str, tuple[float, float]] = {}
