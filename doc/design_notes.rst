@@ -644,3 +644,76 @@ CI over its 30 minutes
 
    Linearity and calibration at 5 ns in place of 2 ns saved too little to be worth it and were
    left alone.
+
+Sixth pass: the model's modes
+=============================
+
+The model gained the baseline holder and the test charge, and its fit was rebuilt around them.
+Runs named scratch here are ``python -m slota.model fit --compare`` at tt or ``signoff sim
+signoff/slota.toml model`` at every corner, on the working tree while the fit was changed.
+
+Shaper fitted without its loads
+   The shaper's block run had neither the holder nor the top level's wire loads. With BLH high
+   the holder's input pair, 2 x 40/2 um on OUT, loads the output pole, and the channel's 20 fC
+   peak in the 1 us range was 0.46% lower and 8 ns later than with BLH low. The model bench read
+   2.38% at tt in the 1 us range (CI run at 139682e). The shaper's runs now carry the holder and
+   the top level's wire loads on their nets, read from cells/slota.spice.
+
+Follower loaded differently in the amplifier run
+   With the holder and the loads in place, the 1 us error was still 1.7% (scratch, tt). The
+   amplifier run held X, so Cd drew no current from FOL once charged. In the channel the
+   differentiator's output current flows through Cd for a microsecond, and the follower's
+   0.90 kOhm output resistance drops FOL by 1 mV at 200 ns: FOL over CORE was 0.865 in the
+   channel and 0.874 with X held (scratch probes of both). Putting that resistance in the
+   shaper's run fixed the 1 us range (0.87%) and broke the 250 ns one (2.6%), where Rd is five
+   times smaller and the resistance alone did not describe the follower. The blocks are now cut
+   at SUM: the amplifier run drives the real differentiator, in the range being fitted, into a
+   held SUM, and the shaper amplifier's run is driven with the current that SUM took. The
+   errors at tt became 0.10% and 0.68%.
+
+Pole-zero fit biased by its grid
+   The fit of the follower, pole-zero and differentiator sampled the pulse's 12 ns on a 5 ns
+   grid, which shifted it by some nanoseconds. On a made-up trace with a known answer the fit
+   found tau_d 2.6% short. The grid now has 1 ns steps through the edge, each sample weighed by
+   its step, and the charge is integrated on the run's own steps. The made-up case is now met
+   to 0.03%.
+
+Pole-zero tail traded for the edge
+   After 40 fC in the 1 us range the model's OUT came back 0.17 mV low at 10 us with BLH low,
+   where the channel's was flat (scratch, tt). The fit had traded the tail for the first
+   0.5 us, leaving 3.2% of the reset's decay uncompensated against an over-compensating copy
+   lag. The charge's drift over 4 to 10 us is now matched as one more residual that weighs as
+   much as the whole curve, and the tail is flat to 0.02 mV.
+
+Holder's current curve
+   A logistic through the sink, the cap and the slope at the held level gave 157 nA at 2 mV
+   above it against the holder's 57 nA (holder alone with OUT swept, tt, 1 us). The fast
+   direction is exponential in the transconductor's output, which itself saturates, so the
+   model now writes it as an exponential of a tanh, limited by its cap, and the fit bounds the
+   shape so that it stays in double precision: at fast_hot an unbounded fit drifted to a pure
+   exponential of 1e11 e-folds, and the model's OUT became NaN.
+
+Holder's recovery after a pulse
+   After 40 fC in the 1 us range the channel's OUT rose 0.32 mV above its baseline at 10 us,
+   and a model with only the static curve rose 0.14 to 0.19 mV (scratch, tt). A probe of the
+   holder showed why: while OUT is below the held level the transconductor's output rails, and
+   it takes about 4 us to come back once OUT has returned, so the slow direction runs on and the
+   hold node falls 1.6 mV instead of 0.9 mV. The model's fast direction now follows a control
+   that falls with OUT at once and comes back at a limited rate from no lower than a depth,
+   both fitted to the holder alone with OUT held 0.2 V low for 3 us and then 2 mV high. The
+   model then gave 0.29 mV at tt.
+
+Model's operating point lost at fast_cold
+   In the 1 us range at fast_cold the model's operating point failed (singular matrix at the
+   hold node, then every gmin and source step) and ngspice fell back on a transient operating
+   point. The model then started with the hold node unsettled and OUT drifted by 0.08 mV/us, so
+   its recovery read 2.49 mV against the channel's 0.61 mV. The holder's curves are flat below
+   the held level, where Newton starts, and the hold node has no DC path of its own. The model
+   now keeps a hundredth of each curve's small-signal slope where it is flat and leaks the hold
+   node by 1 TOhm, which keeps the operating point unique and moves it by some nanovolts. The
+   recovery then read 0.75 mV.
+
+Shaper amplifier's run too short at the slow corners
+   The first full run of the model bench stopped at slow_cold and slow_hot in the 1 us range:
+   the fit wants 12 peaking times after the drive, 15 us at slow_hot, and the run gave 14 us.
+   The runs now give 18 us.

@@ -1,4 +1,5 @@
-"""Gain and nonlinearity of the model from 0.1 to 45 fC at every corner, beside the transistors."""
+"""Gain and nonlinearity of the model from 0.1 to 45 fC at every corner, beside the transistors,
+and the model bench's comparison of the model with the transistors at every corner."""
 
 from __future__ import annotations
 
@@ -34,8 +35,15 @@ START = 2e-6
 LINEARITY_COLUMNS = ("corner", "range", "charge_fc", "model_peak_mv")
 SUMMARY_COLUMNS = ("corner", "range", "model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct")
 FIT_COLUMNS = ("corner", "parameter", "value", "unit", "view")
+COMPARE_COLUMNS = ("corner", "range", "figure", "transistor", "model", "unit")
+# the model bench's printed figures: (figure, transistors' name, model's name, unit), the
+# holder's recovery in the 1 us range only
+COMPARED = (("peak", "transistor_peak_mv", "model_peak_mv", "mV"),
+            ("tpeak", "transistor_tpeak_ns", "model_tpeak_ns", "ns"),
+            ("recovery", "transistor_recovery_mv", "model_recovery_mv", "mV"))
 
-_BENCH_LINE = re.compile(r"^linearity (?P<corner>\S+) range_slow=(?P<range>[01]): (?P<body>.*)$")
+_BENCH_LINE = re.compile(r"^(?P<bench>linearity|model) (?P<corner>\S+) range_slow=(?P<range>[01]): "
+                         r"(?P<body>.*)$")
 
 
 class RecordError(Exception):
@@ -148,18 +156,33 @@ def read_peaks(path: Path, expect_fc, unit: float = 1.0) -> Sweep:
 
 # transistor runs
 
-def run_bench(corner: str, folder: Path, jobs: int) -> dict[str, tuple[Sweep, float]]:
-    """signoff sim of the linearity bench at one corner: each range's peaks and printed INL."""
+def run_bench(corner: str, folder: Path, jobs: int) -> tuple[dict[str, tuple[Sweep, float]], list[dict]]:
+    """signoff sim of the linearity and model benches at one corner: each range's peaks and
+    printed INL, and the model bench's comparison rows."""
     if shutil.which("signoff") is None:
         raise RecordError("signoff is not on PATH")
     shutil.rmtree(folder, ignore_errors=True)
-    command = ["signoff", "sim", CONFIG, "linearity", "--corner", corner, "-j", str(jobs),
+    command = ["signoff", "sim", CONFIG, "linearity", "model", "--corner", corner, "-j", str(jobs),
                "--out", str(folder)]
     print(" ".join(command), flush=True)
     # signoff sim exits 1 on a row not met; the figures decide, and a missing one fails below
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder.parent / f"{folder.name}.log").write_text(done.stdout + done.stderr)
-    printed = bench_inl(done.stdout, corner)
+    printed = {name: figures["inl_pct"] for name, figures in
+               bench_figures(done.stdout, corner, "linearity", ("inl_pct",)).items()}
+    compared = bench_figures(done.stdout, corner, "model", [name for _, *names, _ in COMPARED[:2]
+                                                            for name in names])
+    comparison = []
+    for name, figures in compared.items():
+        for figure, transistor, model, unit in COMPARED:
+            if figure == "recovery" and name == "fast":
+                continue
+            if transistor not in figures or model not in figures:
+                raise RecordError(f"signoff sim at {corner}: the model bench printed no {figure} "
+                                  f"in the {name} range")
+            comparison.append({"corner": corner, "range": name, "figure": figure,
+                               "transistor": figures[transistor], "model": figures[model],
+                               "unit": unit})
     values = {}
     for row in records.read_signoff_values(folder / "spec" / "values.csv"):
         if row["row"] == "linearity" and row["at"].corner == corner:
@@ -179,32 +202,36 @@ def run_bench(corner: str, folder: Path, jobs: int) -> dict[str, tuple[Sweep, fl
             raise RecordError(f"{peaks}: INL {recomputed:.9g}% from the peaks, signoff printed "
                               f"{printed[name]:.6g}% and recorded {recorded:.9g}%")
         found[name] = (sweep, recorded)
-    return found
+    return found, comparison
 
 
-def bench_inl(text: str, corner: str) -> dict[str, float]:
-    """inl_pct of each range from the lines that signoff sim prints for the linearity bench."""
+def bench_figures(text: str, corner: str, bench: str, wanted) -> dict[str, dict[str, float]]:
+    """Each range's figures from the lines that signoff sim prints for ``bench``."""
     found = {}
     for line in text.splitlines():
         match = _BENCH_LINE.match(line.strip())
-        if not match or match["corner"] != corner:
+        if not match or match["corner"] != corner or match["bench"] != bench:
             continue
-        figures = dict(part.strip().split("=", 1) for part in match["body"].split(",")
-                       if "=" in part)
-        if "inl_pct" not in figures:
-            raise RecordError(f"signoff sim at {corner}: no inl_pct in {line.strip()!r}")
-        try:
-            value = float(figures["inl_pct"])
-        except ValueError:
-            raise RecordError(f"signoff sim at {corner}: inl_pct {figures['inl_pct']!r} "
-                              "is not a number") from None
+        figures = {}
+        for part in match["body"].split(","):
+            if "=" not in part:
+                raise RecordError(f"signoff sim at {corner}: {bench} printed {line.strip()!r}")
+            key, text_value = (item.strip() for item in part.split("=", 1))
+            try:
+                figures[key] = float(text_value)
+            except ValueError:
+                raise RecordError(f"signoff sim at {corner}: {key} {text_value!r} "
+                                  "is not a number") from None
+        missing = [key for key in wanted if key not in figures]
+        if missing:
+            raise RecordError(f"signoff sim at {corner}: no {', '.join(missing)} in {line.strip()!r}")
         name = "slow" if match["range"] == "1" else "fast"
         if name in found:
-            raise RecordError(f"signoff sim at {corner}: range {name} printed twice")
-        found[name] = value
+            raise RecordError(f"signoff sim at {corner}: {bench} in the {name} range printed twice")
+        found[name] = figures
     missing = [name for name in RANGES if name not in found]
     if missing:
-        raise RecordError(f"signoff sim at {corner}: no linearity figures for the "
+        raise RecordError(f"signoff sim at {corner}: no {bench} figures for the "
                           f"{' and '.join(missing)} range")
     return found
 
@@ -281,9 +308,10 @@ def main(argv=None) -> int:
                                                      range_name)
 
         # transistors
-        benches, bench_views = {}, set()
+        benches, bench_views, comparison = {}, set(), []
         for name in names:
-            found = run_bench(name, args.folder / name / "signoff", args.jobs)
+            found, compared = run_bench(name, args.folder / name / "signoff", args.jobs)
+            comparison += compared
             bench_views.add(records.core_view_of_run(args.folder / name / "signoff"))
             for range_name, result in found.items():
                 benches[name, range_name] = result
@@ -329,12 +357,23 @@ def main(argv=None) -> int:
         records.write_record(args.records / "model_fit.csv",
                              [head, "the parameters that python -m slota.model fit wrote into "
                               "each corner's params.csv"], FIT_COLUMNS, fitted)
+        records.write_record(args.records / "model_compare.csv",
+                             [head, f"signoff sim {CONFIG} model --corner C: the sign-off's model "
+                              "bench, which fits the model at the corner in the row's range and "
+                              "runs it beside the channel",
+                              "peak and tpeak of 20 fC; recovery is OUT's largest move above its "
+                              "baseline after 40 fC in the 1 us range, BLH high"],
+                             COMPARE_COLUMNS, comparison)
     except InputError as error:
         print(f"linearity: {error}", file=sys.stderr)
         return 1
     plot(sweeps, args.plot, f"Model INL, fitted at each corner (make linearity at {commit})")
-    print(f"wrote {args.records / 'linearity.csv'}, linearity_summary.csv, model_fit.csv "
-          f"and {args.plot}")
+    print(f"\n{'corner':<10} {'range':<5} {'figure':<9} {'transistor':>11} {'model':>9}")
+    for row in comparison:
+        print(f"{row['corner']:<10} {row['range']:<5} {row['figure']:<9} {row['transistor']:>11.4g} "
+              f"{row['model']:>9.4g} {row['unit']}")
+    print(f"wrote {args.records / 'linearity.csv'}, linearity_summary.csv, model_fit.csv, "
+          f"model_compare.csv and {args.plot}")
     return 0
 
 

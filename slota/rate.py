@@ -1,20 +1,24 @@
-"""Pile-up on the model: peak shift and pulses lost against the rate of a 140 keV line in CZT.
+"""Pile-up on the model: peak shift, pulses lost and baseline shift against the rate of a 140 keV
+line in CZT, with the baseline holder on and off.
 
 The peak finder works on OUT's excursion below its quiet baseline. A peak counts when the
 excursion has a local maximum above 10% of the isolated peak and then comes back by 5% of the
 isolated peak (the finder's hysteresis). Each peak takes the arrivals since the previous peak.
 A peak that takes exactly one arrival is resolved, and the peak shift is the mean of the resolved
 peaks against the isolated peak. A pulse is lost to pile-up when its peak takes other arrivals
-as well, or when its resolved peak sits more than 5% from the isolated peak.
+as well, or when its resolved peak sits more than 5% from the isolated peak. The baseline shift
+is OUT just before an arrival in the second half of the train, against OUT before the reference
+pulse, taken only where the previous arrival lies five peaking times back or more.
 """
 
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +40,7 @@ CHARGE = LINE_EV / PAIR_EV * ELEMENTARY_CHARGE
 
 RATES = (1e3, 1e4, 1e5, 3e5, 1e6)
 RANGES = {"fast": 0, "slow": 1}
+HOLDER = {"on": 1, "off": 0}
 PEAKING = {"fast": 250e-9, "slow": 1e-6}
 # ngspice scans a PWL from its first point at every step, so a run's time grows with the square
 # of its pulse count: 2000 take about a minute
@@ -59,8 +64,12 @@ SETTLE = 60e-6
 THRESHOLD = 0.10
 HYSTERESIS = 0.05
 WINDOW = 0.05
+QUIET = 5           # peaking times back to the previous arrival for a baseline sample
+BEFORE = 1e-9       # s before the arrival
+MIN_BASELINE_SAMPLES = 5
 
-RATE_COLUMNS = ("range", "rate_cps", "pulses", "peak_shift_pct", "lost_pct")
+RATE_COLUMNS = ("range", "blh", "rate_cps", "pulses", "peak_shift_pct", "lost_pct",
+                "baseline_shift_mv", "baseline_samples")
 
 
 class RateError(Exception):
@@ -73,6 +82,8 @@ class Count:
     resolved: np.ndarray   # peak of each resolved pulse over the isolated peak
     piled: int             # pulses whose peak took other arrivals, or that had no peak
     off: int               # resolved pulses more than the window from the isolated peak
+    baseline: np.ndarray = field(default_factory=lambda: np.empty(0))   # OUT less the quiet
+                                                                        # baseline at quiet arrivals, V
 
     @property
     def peak_shift_pct(self) -> float:
@@ -83,6 +94,13 @@ class Count:
     @property
     def lost_pct(self) -> float:
         return (self.piled + self.off) / self.pulses * 100.0
+
+    @property
+    def baseline_shift_mv(self) -> float:
+        if self.baseline.size < MIN_BASELINE_SAMPLES:
+            raise RateError(f"{self.baseline.size} quiet arrivals in the train's second half, fewer "
+                            f"than {MIN_BASELINE_SAMPLES}, so there is no baseline shift")
+        return float(self.baseline.mean() * 1e3)
 
 
 # arrivals and the detector current
@@ -197,7 +215,7 @@ def classify(arrival_times, peak_times, peak_heights, isolated: float,
 
 # one run of the model
 
-def deck(card: Path, osdi: Path, corner: corners.Corner, range_slow: int, times, current,
+def deck(card: Path, osdi: Path, corner: corners.Corner, range_slow: int, blh: int, times, current,
          stop: float, output: str) -> str:
     pwl = "\n".join(f"+ {t:.15e} {i:.9e}" for t, i in zip(times, current))
     return f"""SLOTA pile-up on the model, Poisson arrivals of {CHARGE:.4g} C
@@ -206,7 +224,7 @@ def deck(card: Path, osdi: Path, corner: corners.Corner, range_slow: int, times,
 .include {card}
 .include {BENCHES / 'fixture.spice'}
 .include {BENCHES / 'supply.spice'}
-.param range_slow={range_slow} q=0 tstart=1
+.param range_slow={range_slow} blh_on={blh} q=0 tstart=1
 .option method=gear
 
 iarrive in 0 pwl(0 0
@@ -228,16 +246,16 @@ wrdata {output} v(out)
 
 
 def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name: str,
-             rate: float, pulses: int, seed: int):
+             holder: str, rate: float, pulses: int, seed: int):
     """Arrivals (the reference first) and OUT of one run."""
     peaking = PEAKING[name]
     train = arrivals(rate, pulses, seed, TRAIN_AT)
     every = np.concatenate(([REFERENCE_AT], train))
     times, current = detector_current(every, CHARGE, grid=peaking / GRID_PER_PEAKING,
                                       span=2 * peaking)
-    stem = f"rate_{name}_{rate:.0f}"
+    stem = f"rate_{name}_blh_{holder}_{rate:.0f}"
     path = folder / f"{stem}.sp"
-    path.write_text(deck(card, osdi, corner, RANGES[name], times, current,
+    path.write_text(deck(card, osdi, corner, RANGES[name], HOLDER[holder], times, current,
                          float(every[-1] + SETTLE), f"{stem}.txt"))
     output = folder / f"{stem}.txt"
     output.unlink(missing_ok=True)
@@ -263,12 +281,23 @@ def measure(train, time, out, peaking: float, threshold: float = THRESHOLD,
     later = time > TRAIN_AT
     peak_times, heights = find_peaks(time[later], excursion[later], threshold * isolated,
                                      hysteresis * isolated)
-    return isolated, classify(train, peak_times, heights, isolated, window)
+    count = classify(train, peak_times, heights, isolated, window)
+    return isolated, dataclasses.replace(count, baseline=quiet_baseline(train, time, out, baseline,
+                                                                        peaking))
 
 
-def run(folder: Path, card: Path, corner: corners.Corner, name: str, rate: float, pulses: int,
-        seed: int) -> tuple[float, Count]:
-    train, time, out = simulate(folder, card, OSDI, corner, name, rate, pulses, seed)
+def quiet_baseline(train, time, out, baseline: float, peaking: float) -> np.ndarray:
+    """OUT less ``baseline`` just before each quiet arrival of the train's second half."""
+    arrivals = np.sort(np.asarray(train, dtype=float))
+    gaps = np.diff(arrivals)
+    second = np.arange(1, arrivals.size) >= arrivals.size // 2
+    quiet = arrivals[1:][second & (gaps >= QUIET * peaking)]
+    return np.interp(quiet - BEFORE, time, out) - baseline
+
+
+def run(folder: Path, card: Path, corner: corners.Corner, name: str, holder: str, rate: float,
+        pulses: int, seed: int) -> tuple[float, Count]:
+    train, time, out = simulate(folder, card, OSDI, corner, name, holder, rate, pulses, seed)
     return measure(train, time, out, PEAKING[name])
 
 
@@ -303,22 +332,26 @@ def plot(rows: list[dict], path: Path, title: str) -> None:
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, (shift, lost) = plt.subplots(1, 2, figsize=(8, 3.2), dpi=100)
+    figure, (shift, lost, baseline) = plt.subplots(1, 3, figsize=(10, 3.2), dpi=100)
     for name, label in (("fast", "250 ns"), ("slow", "1 us")):
-        mine = [row for row in rows if row["range"] == name]
-        rate = [row["rate_cps"] for row in mine]
-        shift.semilogx(rate, [row["peak_shift_pct"] for row in mine], "o-", label=label)
-        lost.semilogx(rate, [row["lost_pct"] for row in mine], "o-", label=label)
+        for holder, style in (("on", "o-"), ("off", "s--")):
+            mine = [row for row in rows if row["range"] == name and row["blh"] == holder]
+            rate = [row["rate_cps"] for row in mine]
+            tag = f"{label}, BLH {'high' if holder == 'on' else 'low'}"
+            shift.semilogx(rate, [row["peak_shift_pct"] for row in mine], style, label=tag)
+            lost.semilogx(rate, [row["lost_pct"] for row in mine], style, label=tag)
+            baseline.semilogx(rate, [row["baseline_shift_mv"] for row in mine], style, label=tag)
     shift.set_ylabel("peak shift (%)")
     lost.set_ylabel("pulses lost (%)")
-    for axis in (shift, lost):
+    baseline.set_ylabel("baseline shift (mV)")
+    for axis in (shift, lost, baseline):
         axis.set_xlabel("rate (counts/s)")
         axis.grid(True, which="both", alpha=0.3)
-        axis.legend()
+    lost.legend(fontsize=7)
     figure.suptitle(title, fontsize=9)
     figure.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path)
+    figure.savefig(path, metadata={"Software": None})
     plt.close(figure)
 
 
@@ -347,22 +380,25 @@ def main(argv=None) -> int:
         folder = args.folder.resolve() / corner.name
         folder.mkdir(parents=True, exist_ok=True)
 
-        runs = [(name, rate) for name in RANGES for rate in RATES]
+        runs = [(name, holder, rate) for name in RANGES for holder in HOLDER for rate in RATES]
         with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-            waiting = [pool.submit(run, folder, card, corner, name, rate, args.pulses, args.seed)
-                       for name, rate in runs]
+            waiting = [pool.submit(run, folder, card, corner, name, holder, rate, args.pulses,
+                                   args.seed) for name, holder, rate in runs]
             results = [job.result() for job in waiting]
 
         rows = []
-        print(f"{'range':<6} {'rate_cps':>9} {'pulses':>7} {'isolated_mv':>12} "
-              f"{'peak_shift_pct':>15} {'lost_pct':>9} {'piled':>6} {'off':>5}")
-        for (name, rate), (isolated, count) in zip(runs, results):
-            row = {"range": name, "rate_cps": rate, "pulses": count.pulses,
-                   "peak_shift_pct": count.peak_shift_pct, "lost_pct": count.lost_pct}
+        print(f"{'range':<6} {'blh':<4} {'rate_cps':>9} {'pulses':>7} {'isolated_mv':>12} "
+              f"{'peak_shift_pct':>15} {'lost_pct':>9} {'piled':>6} {'off':>5} "
+              f"{'baseline_mv':>12} {'quiet':>6}")
+        for (name, holder, rate), (isolated, count) in zip(runs, results):
+            row = {"range": name, "blh": holder, "rate_cps": rate, "pulses": count.pulses,
+                   "peak_shift_pct": count.peak_shift_pct, "lost_pct": count.lost_pct,
+                   "baseline_shift_mv": count.baseline_shift_mv,
+                   "baseline_samples": int(count.baseline.size)}
             rows.append(row)
-            print(f"{name:<6} {rate:>9.0f} {count.pulses:>7d} {isolated * 1e3:>12.4f} "
+            print(f"{name:<6} {holder:<4} {rate:>9.0f} {count.pulses:>7d} {isolated * 1e3:>12.4f} "
                   f"{row['peak_shift_pct']:>15.3f} {row['lost_pct']:>9.2f} {count.piled:>6d} "
-                  f"{count.off:>5d}")
+                  f"{count.off:>5d} {row['baseline_shift_mv']:>12.4f} {count.baseline.size:>6d}")
     except (RateError, InputError, OSError) as error:
         print(f"rate: {error}", file=sys.stderr)
         return 1
@@ -376,6 +412,9 @@ def main(argv=None) -> int:
         f"peak finder: threshold {THRESHOLD:.0%} and hysteresis {HYSTERESIS:.0%} of the isolated "
         f"peak; lost when a peak takes more than one arrival or sits more than {WINDOW:.0%} from "
         "the isolated peak",
+        f"baseline shift: OUT {BEFORE * 1e9:g} ns before each arrival of the train's second half "
+        f"whose previous arrival lies {QUIET} peaking times back or more, less OUT before the "
+        "reference pulse; blh on and off is the fixture's BLH high and low",
     ]
     try:
         records.write_record(args.record, comments, RATE_COLUMNS, rows)

@@ -108,19 +108,36 @@ def test_bad_peak_files_fail(bad_inputs):
 
 def test_signoff_output_read(cases):
     text = (cases / "linearity_record" / "signoff_tt.txt").read_text()
-    assert record.bench_inl(text, "tt") == {"fast": 0.084251, "slow": 0.05985}
+    figures = record.bench_figures(text, "tt", "linearity", ("inl_pct",))
+    assert {name: found["inl_pct"] for name, found in figures.items()} == {"fast": 0.084251,
+                                                                           "slow": 0.05985}
+
+
+def test_model_bench_output_read(cases):
+    text = (cases / "linearity_record" / "signoff_tt_model.txt").read_text()
+    figures = record.bench_figures(text, "tt", "model", ("transistor_peak_mv", "model_peak_mv"))
+    assert figures["slow"]["model_recovery_mv"] == 0.27422
+    assert figures["fast"]["model_tpeak_ns"] == 249.49
+    assert "transistor_recovery_mv" not in figures["fast"]
+
+
+def test_failed_model_run_fails(cases):
+    text = (cases / "linearity_record" / "signoff_model_failed.txt").read_text()
+    with pytest.raises(RecordError, match="printed"):
+        record.bench_figures(text, "tt", "model", ("model_peak_mv",))
 
 
 def test_signoff_output_of_another_corner_fails(cases):
     text = (cases / "linearity_record" / "signoff_tt.txt").read_text()
     with pytest.raises(RecordError, match="no linearity figures"):
-        record.bench_inl(text, "slow_cold")
+        record.bench_figures(text, "slow_cold", "linearity", ("inl_pct",))
 
 
 @pytest.mark.parametrize("name", ["signoff_one_range.txt", "signoff_garbled.txt"])
 def test_bad_signoff_output_fails(cases, name):
     with pytest.raises(RecordError):
-        record.bench_inl((cases / "linearity_record" / name).read_text(), "tt")
+        record.bench_figures((cases / "linearity_record" / name).read_text(), "tt", "linearity",
+                             ("inl_pct",))
 
 
 def test_unknown_corner_fails(capsys):

@@ -190,6 +190,25 @@ def test_measure_fails_when_out_rises():
         measure(train, t, out, TAU)
 
 
+def test_quiet_baseline_reads_out_before_quiet_arrivals_of_the_second_half():
+    peaking = 1e-6
+    train = np.array([10e-6, 20e-6, 30e-6, 31e-6, 40e-6, 41e-6, 50e-6, 60e-6])
+    t = np.arange(0.0, 70e-6, 10e-9)
+    out = 1.25 + 2e-3 * (t > 35e-6)
+    shift = rate.quiet_baseline(train, t, out, 1.25, peaking)
+    # 40 us and 50 us and 60 us qualify by their gaps, 41 us does not; 31 us is in the first half
+    assert shift == pytest.approx([2e-3, 2e-3, 2e-3])
+    count = rate.Count(pulses=8, resolved=np.ones(8), piled=0, off=0,
+                       baseline=np.concatenate([shift, shift]))
+    assert count.baseline_shift_mv == pytest.approx(2.0)
+
+
+def test_baseline_shift_needs_enough_quiet_arrivals():
+    count = rate.Count(pulses=8, resolved=np.ones(8), piled=0, off=0, baseline=np.array([1e-3]))
+    with pytest.raises(RateError, match="quiet arrivals"):
+        count.baseline_shift_mv
+
+
 # inputs
 
 def test_params_read(cases):
@@ -209,9 +228,9 @@ def test_deck_runs_one_thread():
     from slota import corners
     corner = corners.Corner("tt", "tt", 1.8, 27.0)
     t, current = detector_current([1e-6], rate.CHARGE)
-    text = rate.deck(rate.ROOT / "card.spice", rate.OSDI, corner, 1, t, current, 3e-6, "out.txt")
+    text = rate.deck(rate.ROOT / "card.spice", rate.OSDI, corner, 1, 0, t, current, 3e-6, "out.txt")
     assert "set num_threads=1" in text
-    assert ".param range_slow=1 q=0" in text
+    assert ".param range_slow=1 blh_on=0 q=0" in text
     assert text.count("\n+ ") == t.size + 1
 
 
