@@ -192,7 +192,7 @@ let standing = -i(vsum)
 echo "fol_dc $&fol_dc" > dc_{name}.txt
 echo "v1r $&v1r_dc" >> dc_{name}.txt
 echo "standing $&standing" >> dc_{name}.txt
-tran 2n {stop:g} 0 10n
+tran 2n {stop:g} 0 20n
 let core = v(core)
 let isum = -i(vsum)
 let vin = v(in)
