@@ -200,22 +200,22 @@ holder's planned repair, by hand.
      - serious
      - No on-chip filter fits M1's current in the window. The supply record, the supply noise
        that keeps the noise budget and the application's remedy belong to the datasheet.
-     - not built in this step: the supply record (make supply) comes with the model and the
-       records for the new modes
+     - make supply (doc/records/supply_summary.csv) and the datasheet's supply note
    * - F3
      - The leakage range was unstated. The 20 fC peak held within 2% up to 3 nA at fast_hot and
        fell 6% at 5 nA.
      - minor
      - The fixture's leakage is a parameter (default 1 nA, shot-noise resistor 2kT/(qI), held at
        its 1 pA value with a scaled copy below that), and the channel states 0 to 3 nA.
-     - baseline (leak_peak) at every corner, both ranges; the record to 10 nA comes with the
-       model and the records for the new modes
+     - baseline (leak_peak) at every corner, both ranges; make leakage to 20 nA at every
+       corner, both ranges, BLH high and low
    * - F4
      - The model's knee was fitted from one large pulse, so its INL at fast_hot read 1.31%
        against the transistors' 0.77%.
      - minor
-     - Fit the knee from two large pulses and carry the new modes in the model.
-     - not built in this step: the model is unchanged, and model_peak is run with the holder on
+     - The knee and its sharpness are fitted from two large pulses (30 and 45 fC), and the
+       model carries the holder and the test charge.
+     - model_peak at every corner, the model bench's recovery figure, make linearity
    * - F5
      - make tran and make noise ran at any VDD and temperature, 3.3 V included, without a word. A
        negative charge (Q=-20f) gave argparse's "expected one argument", and VIEW=extracted
@@ -275,8 +275,7 @@ holder's planned repair, by hand.
      - The holder follows V1RF, so slow supply motion still moves the baseline one to one.
      - minor
      - The design claims no supply rejection from the holder.
-     - not built in this step: the supply record with BLH high and low comes with the model and
-       the records for the new modes
+     - make supply with BLH high and low
    * - H1
      - After a RANGE change from 250 ns to 1 us with BLH high, OUT sat 17 to 27 mV below its new
        baseline 20 us later and needed 297 to 696 us to come within 1 mV, because the two ranges
@@ -302,22 +301,19 @@ holder's planned repair, by hand.
        because the reset's drop closes the top of the CSA window.
      - minor
      - None in this release, which is specified for 0 to 3 nA.
-     - leak_peak at every corner; not built in this step: the leakage record to 10 nA comes
-       with the model and the records for the new modes
+     - leak_peak at every corner; make leakage to 20 nA
    * - H4
      - VDD reaches OUT at +20 dB near 1 MHz with BLH high or low, and the holder leaves slow
        supply motion in place.
      - minor
      - As planned: the supply record and the datasheet's remedy.
-     - not built in this step: the supply record comes with the model and the records for the
-       new modes
+     - make supply and the datasheet's supply note
    * - H5
      - Heavier trains and overload were run only on a copy: 300 kcps of 4.85 fC lifts the
        baseline about 1 mV, and 2 pC at fast_hot holds OUT off for 138 us.
      - minor
      - None in the circuit. The figures belong in the rate and overload records.
-     - not built in this step: make rate and make overload come with the model and the records
-       for the new modes
+     - make rate with BLH high and low (baseline shift against rate) and make overload
    * - H6
      - blh_loop rebuilds the channel by hand to split the hold node, so it can drift from the
        top level.

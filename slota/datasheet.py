@@ -15,7 +15,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from slota import enc_cdet, pulses
+from slota import enc_cdet, overload, pulses, rate as rate_record, supply
 from slota.records import (ROOT, RecordError, core_view_of_run, parse_where, provenance,
                            read_record, read_signoff_values, write_record)
 
@@ -30,15 +30,22 @@ RECORD_FORMATS = {
     "signoff_slota.csv": (SIGNOFF_COLUMNS, ("value",)),
     "enc_cdet.csv": (enc_cdet.COLUMNS, ("cdet_pf", "enc_e")),
     "pulse.csv": (pulses.COLUMNS, ("peak_mv", "tpeak_ns", "gain_mv_fc", "baseline_v")),
-    "rate.csv": (("range", "rate_cps", "pulses", "peak_shift_pct", "lost_pct"),
-                 ("rate_cps", "pulses", "peak_shift_pct", "lost_pct")),
+    "rate.csv": (rate_record.RATE_COLUMNS,
+                 ("rate_cps", "pulses", "peak_shift_pct", "lost_pct", "baseline_shift_mv",
+                  "baseline_samples")),
     "linearity.csv": (("corner", "range", "charge_fc", "model_peak_mv"), ("charge_fc", "model_peak_mv")),
     "linearity_summary.csv": (("corner", "range", "model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct"),
                               ("model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct")),
     "model_fit.csv": (("corner", "parameter", "value", "unit", "view"), ("value",)),
+    "model_compare.csv": (("corner", "range", "figure", "transistor", "model", "unit"),
+                          ("transistor", "model")),
+    "supply_summary.csv": (supply.SUMMARY_COLUMNS, ("peak_db", "peak_khz", "gain_100hz_db", "onoise_uv",
+                                                    "enc_e", "vdd_noise_nv")),
+    "overload.csv": (overload.COLUMNS, ("charge_fc", "baseline_v", "peak_mv", "recovery_us",
+                                        "overshoot_mv", "out_rail_us", "core_rail_us", "in_min_v")),
 }
 PLOTS = ("block_diagram.png", "pulse.png", "enc_cdet.png", "linearity.png", "rate.png",
-         "csa_core_layout.png")
+         "supply.png", "overload.png", "csa_core_layout.png")
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
 
 RANGE_NAMES = {"fast": "250 ns", "slow": "1 us", "0": "250 ns", "1": "1 us"}
@@ -372,7 +379,9 @@ def load(records: Path, doc: Path) -> tuple[dict, dict]:
             except RecordError as error:
                 problems.append(str(error))
     for name, column in (("enc_cdet.csv", "range"), ("pulse.csv", "range"), ("rate.csv", "range"),
-                         ("linearity.csv", "range"), ("linearity_summary.csv", "range")):
+                         ("linearity.csv", "range"), ("linearity_summary.csv", "range"),
+                         ("supply_summary.csv", "range"), ("overload.csv", "range"),
+                         ("model_compare.csv", "range")):
         if name in found:
             odd = sorted({row[column] for row in found[name].rows} - {"fast", "slow"})
             if odd:
@@ -415,6 +424,21 @@ def corners_table() -> list[str]:
 
 def number(value: float, digits: int) -> str:
     return f"{value:.{digits}f}"
+
+
+def view_of(record) -> str:
+    views = sorted({VIEW_NAMES.get(row["view"], row["view"]) for row in record.rows})
+    return ", ".join(views) + (" with the other blocks as schematics" if "extracted core" in views else "")
+
+
+def signoff_values(signoff, row_name: str) -> dict[str, float]:
+    """A row's values in the sign-off record by corner, or by sample for a statistic."""
+    return {row["at"].corner: row["value"] for row in signoff.rows if row["row"] == row_name}
+
+
+def run_note(signoff) -> str:
+    config, commit, date, verdict = RUN_LINE.match(signoff.comments[1]).groups()
+    return f"(signoff run {config} at {commit}, extracted core)"
 
 
 def source(*records) -> str:
@@ -479,6 +503,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
     signoff, enc, pulse = found["signoff_slota.csv"], found["enc_cdet.csv"], found["pulse.csv"]
     rate, linearity = found["rate.csv"], found["linearity.csv"]
     summary, model_fit = found["linearity_summary.csv"], found["model_fit.csv"]
+    supply_summary, overloads = found["supply_summary.csv"], found["overload.csv"]
+    compare = found["model_compare.csv"]
     config, run_commit_name, run_date, verdict = RUN_LINE.match(signoff.comments[1]).groups()
     table, unmeasured = characteristics(signoff, spec_limits())
 
@@ -624,11 +650,33 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("")
     add("The injector couples CAL to IN through Cinj, 100 fF made of two MIM units of Cf's size "
         "in series, so the test charge tracks Cf. With CAL_EN high, a falling step of V on CAL "
-        "injects 100 fF times V with the sign of the detector's electrons (a 0.2 V step stands "
-        "for 20 fC). CAL must stay between 0 and 0.4 V, and the testbenches drive it from 50 Ohm "
-        "with 5 ns edges. With CAL_EN low the injector's far plate is held at VSS, so a step on a "
-        "CAL line shared by several channels injects nothing into a disabled one. The testbenches "
-        "hold CAL_EN low except in the calibration runs.")
+        "injects 100 fF times V with the sign of the detector's electrons, so each femtocoulomb "
+        "takes 10 mV of step (a 0.2 V step stands for 20 fC). CAL must stay between 0 and 0.4 V, "
+        "and the testbenches drive it from 50 Ohm with 5 ns edges. With CAL_EN low the injector's "
+        "far plate is held at VSS, so a step on a CAL line shared by several channels injects "
+        "nothing into a disabled one. The testbenches hold CAL_EN low except in the calibration "
+        "runs.")
+    add("")
+    typical = signoff_values(signoff, "cal_ratio_typical")
+    spread = signoff_values(signoff, "cal_ratio")
+    match = signoff_values(signoff, "cal_match")
+    gains = signoff_values(signoff, "gain")
+    if typical and spread and match and set(spread) <= set(gains):
+        low, high = min(spread, key=spread.get), max(spread, key=spread.get)
+        per_volt = {corner: spread[corner] * gains[corner] * 100 for corner in spread}
+        add(f"Against the same charge from the detector, the test charge gives {typical['tt']:.3f} of "
+            f"the detector's peak at tt. Over the corners the ratio follows the MIM capacitance, "
+            f"from {spread[low]:.3f} ({low}) to {spread[high]:.3f} ({high}). Cf is a MIM capacitor "
+            "too, so OUT's step for a given CAL step moves much less: "
+            f"{min(per_volt.values()):.0f} to {max(per_volt.values()):.0f} mV per volt of CAL over the "
+            "corners in the 250 ns range, against the detector gain's spread in the table. The test "
+            "charge therefore checks a channel's response, but it sets an absolute charge scale only "
+            "to the MIM's spread. Between channels on one die it matches to "
+            f"{next(iter(match.values())):.5f} (sigma over mean, fixed-seed mismatch run of 20 "
+            "samples at tt), so a common CAL line lines the tile's gains up with each other. "
+            + run_note(signoff))
+    else:
+        add("The test charge's accuracy rows are not in the recorded run.")
     add("")
     add("### Changing the range")
     add("")
@@ -638,6 +686,52 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "directions and at 0 to 3 nA of leakage. A pulse that arrives before OUT has settled is "
         "measured from a moving baseline, and the peak error row gives that error for a 20 fC "
         "pulse 20 us after the change.")
+    add("")
+    add("### Supply")
+    add("")
+    high = supply_summary.select(blh="high")
+    flat = [row["gain_100hz_db"] for row in supply_summary.rows]
+    peaks = [row["peak_db"] for row in supply_summary.rows]
+    densities = {key: min(row["vdd_noise_nv"] for row in high if row["range"] == key)
+                 for key in ("fast", "slow")}
+    worst = {key: min((row for row in high if row["range"] == key), key=lambda row: row["vdd_noise_nv"])
+             for key in ("fast", "slow")}
+    add("The input transistor's source is VDD while the detector returns to VSS, so supply "
+        "ripple moves CORE by Cdet/Cf times itself and reaches OUT as if it were signal. The gain "
+        f"from VDD to OUT peaks at {min(peaks):.1f} to {max(peaks):.1f} dB, in the shaping band of "
+        "each range, and stays at "
+        f"{min(flat):.2f} to {max(flat):.2f} dB at 100 Hz with BLH high or low. The holder does not "
+        "take slow supply motion out, because V1RF, the level it holds OUT at, follows VDD. White "
+        "noise on VDD adds 10% to the ENC at "
+        f"{densities['fast']:.1f} nV/sqrt(Hz) in the 250 ns range ({worst['fast']['corner']}) and "
+        f"{densities['slow']:.1f} nV/sqrt(Hz) in the 1 us range ({worst['slow']['corner']}), the "
+        "lowest over the corners with BLH high. So the input stage needs a quiet supply of its "
+        "own in the tile, filtered against VSS, or the detector's return must be referred to VDD "
+        "instead of VSS, so that IN and the detector's far side move together and Cdet takes no "
+        "charge. " + source(supply_summary))
+    add("")
+    add("### Overload")
+    add("")
+    by_charge = {}
+    for row in overloads.rows:
+        by_charge.setdefault(row["charge_fc"], []).append(row)
+    parts = []
+    for charge, rows in sorted(by_charge.items()):
+        fastest = min(rows, key=lambda row: row["recovery_us"])
+        slowest = max(rows, key=lambda row: row["recovery_us"])
+        parts.append(f"after {charge:g} fC within {fastest['recovery_us']:.0f} us "
+                     f"({fastest['corner']}, {RANGE_NAMES[fastest['range']]}) to "
+                     f"{slowest['recovery_us']:.0f} us ({slowest['corner']}, "
+                     f"{RANGE_NAMES[slowest['range']]})")
+    lowest = min(overloads.rows, key=lambda row: row["in_min_v"])
+    add("A charge beyond the top of the window drives CORE to VDD, and the CSA stays there until "
+        "the reset has carried the charge away. Meanwhile OUT sits below its baseline. With BLH "
+        "high, OUT comes back within 1 mV of its baseline " + " and ".join(parts) + ", with "
+        f"at most {max(row['overshoot_mv'] for row in overloads.rows):.1f} mV of overshoot. "
+        f"IN falls as low as {lowest['in_min_v']:.2f} V ({lowest['corner']}, "
+        f"{lowest['charge_fc']:g} fC). No pad diode is modelled, and the input's junctions begin "
+        "to conduct once IN goes below VSS, so these figures hold for the channel alone. "
+        + source(overloads))
     add("")
     add("## Pulse shape")
     add("")
@@ -688,20 +782,81 @@ def build(records: Path, doc: Path, output: Path) -> str:
     add("")
     add("## Counting rate")
     add("")
-    add(f"![Peak shift and loss against rate]({relative('rate.png')})")
+    add(f"![Peak shift, loss and baseline shift against rate]({relative('rate.png')})")
     add("")
-    add("| Range | Rate (counts/s) | Pulses | Peak shift (%) | Lost (%) |")
-    add("|---|---|---|---|---|")
+    add("| Range | BLH | Rate (counts/s) | Pulses | Peak shift (%) | Lost (%) | Baseline shift (mV) |")
+    add("|---|---|---|---|---|---|---|")
     for row in rate.rows:
-        add(f"| {RANGE_NAMES[row['range']]} | {row['rate_cps']:.0f} | {row['pulses']:.0f} | "
-            f"{row['peak_shift_pct']:.2f} | {row['lost_pct']:.2f} |")
+        add(f"| {RANGE_NAMES[row['range']]} | {'high' if row['blh'] == 'on' else 'low'} | "
+            f"{row['rate_cps']:.0f} | {row['pulses']:.0f} | {row['peak_shift_pct']:.2f} | "
+            f"{row['lost_pct']:.2f} | {row['baseline_shift_mv']:.3f} |")
     add("")
-    add("The counting-rate figures are simulated on the model with seeded Poisson arrivals. "
+    add("The counting-rate figures are simulated on the model, with its baseline holder, with "
+        "seeded Poisson arrivals of the 140 keV line. The baseline shift is OUT just before an "
+        "arrival that follows five quiet peaking times, against OUT before the train. "
         + source(rate))
+    add("")
+    add("## Supply rejection")
+    add("")
+    add(f"![Gain from VDD to OUT]({relative('supply.png')})")
+    add("")
+    add("| Corner | Range | Peak gain, BLH high (low) (dB) | At (kHz) | Gain at 100 Hz (dB) | "
+        "ENC (e rms) | VDD noise for +10% ENC (nV/sqrt(Hz)) |")
+    add("|---|---|---|---|---|---|---|")
+    for row in supply_summary.select(blh="high"):
+        low = value_at(supply_summary, "peak_db", corner=row["corner"], range=row["range"], blh="low")
+        add(f"| {row['corner']} | {RANGE_NAMES[row['range']]} | {row['peak_db']:.1f} ({low:.1f}) | "
+            f"{row['peak_khz']:.0f} | {row['gain_100hz_db']:.2f} | {row['enc_e']:.1f} | "
+            f"{row['vdd_noise_nv']:.2f} |")
+    add("")
+    add(f"On the {view_of(supply_summary)}. " + source(supply_summary)
+        + (f" {supply_summary.comments[1]}." if len(supply_summary.comments) > 1 else ""))
+    add("")
+    add("## Overload recovery")
+    add("")
+    add(f"![OUT after an overload]({relative('overload.png')})")
+    add("")
+    add("| Corner | Range | Charge (fC) | Recovery to 1 mV (us) | Overshoot (mV) | CORE at VDD (us) | "
+        "Lowest IN (V) |")
+    add("|---|---|---|---|---|---|---|")
+    for row in overloads.rows:
+        add(f"| {row['corner']} | {RANGE_NAMES[row['range']]} | {row['charge_fc']:g} | "
+            f"{row['recovery_us']:.1f} | {row['overshoot_mv']:.2f} | {row['core_rail_us']:.1f} | "
+            f"{row['in_min_v']:.3f} |")
+    add("")
+    add(f"BLH high, on the {view_of(overloads)}. " + source(overloads)
+        + (f" {overloads.comments[1]}." if len(overloads.comments) > 1 else ""))
     add("")
     add("## Model")
     add("")
-    add("The Verilog-A model takes its parameters from block simulations at each corner.")
+    add("The Verilog-A model carries the CSA with its reset and the top of its window, the "
+        "pole-zero, the CR-RC shaper in both ranges, the baseline holder with BLH and the test "
+        "charge with CAL and CAL_EN. It takes its parameters from block simulations at each "
+        "corner: the CSA with its bias tree into the differentiator, whose far end is held; the "
+        "shaper amplifier driven with that current; the holder alone with OUT swept and stepped; "
+        "and the injector. The sign-off's model bench compares it with the channel at every "
+        "corner: the 20 fC pulse in both ranges, and in the 1 us range OUT's largest move above "
+        "its baseline after 40 fC with BLH high, which the holder sets.")
+    add("")
+    add("| Corner | Range | Peak, channel and model (mV) | Error (%) | Peaking time, channel and model (ns) | "
+        "Recovery move, channel and model (mV) |")
+    add("|---|---|---|---|---|---|")
+    for corner in sorted({row["corner"] for row in compare.rows}, key=lambda c: (c != "tt", c)):
+        for key in ("fast", "slow"):
+            def pair(figure, digits):
+                rows = compare.select(corner=corner, range=key, figure=figure)
+                return (f"{rows[0]['transistor']:.{digits}f}, {rows[0]['model']:.{digits}f}"
+                        if rows else "")
+            peak = compare.select(corner=corner, range=key, figure="peak")
+            if not peak:
+                raise DatasheetError(f"{compare.path}: no peak at {corner} in the {key} range")
+            error = abs(peak[0]["model"] / peak[0]["transistor"] - 1) * 100
+            add(f"| {corner} | {RANGE_NAMES[key]} | {pair('peak', 2)} | {error:.2f} | "
+                f"{pair('tpeak', 1)} | {pair('recovery', 3)} |")
+    add("")
+    add(source(compare))
+    add("")
+    add("The fitted parameters at each corner:")
     add("")
     corners = sorted({row["corner"] for row in model_fit.rows}, key=lambda c: (c != "tt", c))
     add("| Parameter | Unit | " + " | ".join(corners) + " | View |")

@@ -16,7 +16,8 @@ from slota.records import ROOT, RecordError, parse_record, read_record
 
 STAND_INS = ROOT / "tests" / "cases" / "datasheet" / "records"
 EXTRACTED_CORE = ROOT / "tests" / "cases" / "csa_core_extracted.spice"
-PLOTS = ("pulse.png", "enc_cdet.png", "linearity.png", "rate.png", "csa_core_layout.png")
+PLOTS = ("pulse.png", "enc_cdet.png", "linearity.png", "rate.png", "supply.png", "overload.png",
+         "csa_core_layout.png")
 CHANNEL_PINS = ("IN", "OUT", "RANGE", "BLH", "CAL", "CAL_EN", "IREF", "VDD", "VSS")
 MODE_ROWS = ("leak_peak", "baseline_leak", "baseline_mismatch", "blh_pm", "blh_burst",
              "blh_noise_share_250ns", "blh_noise_share_1us", "blh_off_gain", "blh_off_tpeak_250ns",
@@ -61,15 +62,16 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     for heading in ("## Block diagram", "## Pins", "## Operating conditions",
                     "## Electrical characteristics", "## Application notes", "### Detector polarity",
                     "### Detector leakage", "### Reference current", "### Baseline holder",
-                    "### Test charge", "### Changing the range", "## Pulse shape",
-                    "## Noise against detector capacitance", "## Linearity", "## Counting rate",
+                    "### Test charge", "### Changing the range", "### Supply", "### Overload",
+                    "## Pulse shape", "## Noise against detector capacitance", "## Linearity",
+                    "## Counting rate", "## Supply rejection", "## Overload recovery",
                     "## Model", "## Layout"):
         assert heading in lines, heading
     pin_lines = [line.split(" | ")[0][2:] for line in lines
                  if line.startswith("| ") and line.split(" | ")[0][2:] in CHANNEL_PINS]
     assert tuple(pin_lines) == CHANNEL_PINS
     for picture in ("block_diagram.png", "pulse.png", "enc_cdet.png", "linearity.png", "rate.png",
-                    "csa_core_layout.png"):
+                    "supply.png", "overload.png", "csa_core_layout.png"):
         assert f"]({picture})" in text
     assert ("| ENC | 250 ns, 1 pF detector with 1 nA leakage | 123.1 (tt) | 123.1 | "
             "138.0 (fast_hot) | e rms | at most 300 | extracted core |") in lines
@@ -106,8 +108,16 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     assert "Not measured in the recorded run: Model 20 fC peak" in text
     assert "| ENC, 1 us (e rms) | 148.0 | 151.8 | 178.2 |" in lines
     assert "| tt | 1 us | -102.62 | 971.3 | 5.131 | 1.2251 | extracted core |" in lines
+    assert "| 1 us | low | 100000 | 2000 | 3.40 | 15.50 | 1.200 |" in lines
+    assert "| tt | 1 us | 19.9 (20.2) | 201 | 0.31 | 154.9 | 8.64 |" in lines
+    assert "| fast_hot | 1 us | 2000 | 115.2 | 6.20 | 105.7 | 0.584 |" in lines
+    assert "| tt | 1 us | 101.67, 102.37 | 0.69 | 986.8, 999.3 | 0.324, 0.286 |" in lines
+    assert "| fast_hot | 250 ns | 112.12, 111.40 | 0.64 | 208.9, 207.0 |  |" in lines
+    assert "2.9 nV/sqrt(Hz) in the 250 ns range (fast_cold)" in text
+    assert "after 400 fC within 9 us (tt, 250 ns) to 36 us (fast_hot, 1 us)" in text
     for record in ("signoff_slota.csv", "pulse.csv", "enc_cdet.csv", "linearity_summary.csv",
-                   "linearity.csv", "rate.csv", "model_fit.csv"):
+                   "linearity.csv", "rate.csv", "model_fit.csv", "supply_summary.csv",
+                   "overload.csv", "model_compare.csv"):
         assert f"Record {record}: test input for tests/test_datasheet.py" in text, record
     assert datasheet.check_png(doc / "block_diagram.png")[0] > 100
 
@@ -121,7 +131,8 @@ def test_main_writes_the_datasheet(workspace, capsys):
 
 
 @pytest.mark.parametrize("name", ["signoff_slota.csv", "enc_cdet.csv", "pulse.csv", "rate.csv",
-                                  "linearity.csv", "linearity_summary.csv", "model_fit.csv"])
+                                  "linearity.csv", "linearity_summary.csv", "model_fit.csv",
+                                  "supply_summary.csv", "overload.csv", "model_compare.csv"])
 def test_missing_record_fails_naming_it(workspace, capsys, name):
     records, doc = workspace
     (records / name).unlink()
@@ -192,7 +203,7 @@ def test_signoff_record_must_name_its_run(workspace):
 def test_range_outside_fast_and_slow_fails(workspace):
     records, doc = workspace
     path = records / "rate.csv"
-    path.write_text(path.read_text().replace("slow,1000", "medium,1000"))
+    path.write_text(path.read_text().replace("slow,on,1000", "medium,on,1000"))
     with pytest.raises(DatasheetError, match="range medium is neither fast nor slow"):
         build(records, doc)
 
