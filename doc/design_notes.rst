@@ -717,3 +717,42 @@ Shaper amplifier's run too short at the slow corners
    The first full run of the model bench stopped at slow_cold and slow_hot in the 1 us range:
    the fit wants 12 peaking times after the drive, 15 us at slow_hot, and the run gave 14 us.
    The runs now give 18 us.
+
+Knee still too strong at fast_hot
+   The knee is now fitted from two large pulses, 30 and 45 fC, with its sharpness free, and
+   matches both CORE peaks in the amplifier run. At fast_hot it lands at 0.34 V with a
+   sharpness of 5.4. The model's INL there is still 1.33% (250 ns) and 1.31% (1 us) against the
+   transistors' 0.75% and 0.76% (make linearity at 1771ee3, run with -j 4): its peak at 40 fC
+   lies 1.5% under the channel's, against 0.55% at 0.5 fC. CORE's peak is matched, but the
+   model limits CORE as it goes and passes the limited CORE to the follower and the pole-zero,
+   while in the channel what reaches SUM after a large pulse is bent less. Fitting the knee to
+   the charge that reaches SUM in the same run, rather than to CORE's peak, is the next step;
+   it is not done. The linearity row, judged on the transistors, and model_peak, at 20 fC, are
+   not affected.
+
+Rate runs stepped over pulses
+   In the 1 us range at 1 kcps with BLH high, make rate read 19.5% of the pulses lost, where
+   nothing can pile up. From 1.63 s on, ngspice had stepped over every pulse of the train with
+   its 20 us steps, as if the source's breakpoints were gone, and the peak finder saw 384
+   arrivals with no peak (make rate at 1771ee3). The same deck with trapezoidal integration in
+   place of Gear, or with BLH low, kept every pulse; a 5 us maximum step did not help. The rate
+   deck now integrates with the trapezoidal rule, and slota.rate fails a run that has no sample
+   inside some pulse.
+
+Records
+-------
+
+Record benches with no measurement
+   The first trial runs of the supply-rejection and overload decks had no post line, and
+   ``signoff sim`` reported for every run that no figure was printed. Nothing measured the runs,
+   so a bad run could only have been caught later by the record's script. Each record bench now
+   has a post line (``slota.supply measure``, ``slota.overload measure``) that prints its
+   figures, and a failed measurement fails the run.
+
+OUT held low after a large charge
+   After a charge beyond the window CORE sits at VDD while IN comes back at a nearly constant
+   rate, 2 pC in about 106 us at fast_hot, and OUT sits at a fixed level below its baseline
+   until CORE leaves VDD: 4 us after 2 pC, 35 mV (250 ns) and 150 mV (1 us) low at fast_hot,
+   and 109 and 474 mV low at tt. In the 1 us range at slow_cold OUT itself reaches its lower
+   rail, for 16 us after 2 pC and 1.8 us after 400 fC (make overload at 4288422). Nothing was
+   changed: the window is the specification's, and the datasheet gives the recovery times.

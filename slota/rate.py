@@ -225,7 +225,9 @@ def deck(card: Path, osdi: Path, corner: corners.Corner, range_slow: int, blh: i
 .include {BENCHES / 'fixture.spice'}
 .include {BENCHES / 'supply.spice'}
 .param range_slow={range_slow} blh_on={blh} q=0 tstart=1
-.option method=gear
+* Gear integration stepped over every pulse after 1.63 s in the 1 us range at 1 kcps with BLH
+* high, as if the source had no breakpoints there; trapezoidal integration keeps them.
+.option method=trap
 
 iarrive in 0 pwl(0 0
 {pwl}
@@ -264,7 +266,19 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
     except BenchError as error:
         raise RateError(str(error)) from None
     table = read_table(output, min_rows=100)
+    stepped_over(train, table.scale)
     return train, table.scale, table.column("out")
+
+
+def stepped_over(train, time) -> None:
+    """Fail when the run has no sample inside some pulse of the train."""
+    pulses = np.sort(np.asarray(train, dtype=float))
+    inside = np.searchsorted(time, pulses + RISE + FLAT + FALL, side="right") \
+        - np.searchsorted(time, pulses, side="left")
+    missed = np.nonzero(inside == 0)[0]
+    if missed.size:
+        raise RateError(f"the run stepped over {missed.size} of {pulses.size} pulses, the first "
+                        f"at {pulses[missed[0]]:.9g} s")
 
 
 def measure(train, time, out, peaking: float, threshold: float = THRESHOLD,

@@ -203,6 +203,15 @@ def test_quiet_baseline_reads_out_before_quiet_arrivals_of_the_second_half():
     assert count.baseline_shift_mv == pytest.approx(2.0)
 
 
+def test_a_run_that_steps_over_a_pulse_fails():
+    train = np.array([10e-6, 20e-6, 30e-6])
+    time = np.concatenate([np.arange(0.0, 25e-6, 20e-6), [20e-6, 20.006e-6, 40e-6]])
+    time = np.sort(np.unique(np.concatenate([time, [10.004e-6]])))
+    with pytest.raises(RateError, match="stepped over 1 of 3 pulses, the first at 3e-05"):
+        rate.stepped_over(train, time)
+    rate.stepped_over(train[:2], time)
+
+
 def test_baseline_shift_needs_enough_quiet_arrivals():
     count = rate.Count(pulses=8, resolved=np.ones(8), piled=0, off=0, baseline=np.array([1e-3]))
     with pytest.raises(RateError, match="quiet arrivals"):
@@ -231,6 +240,7 @@ def test_deck_runs_one_thread():
     text = rate.deck(rate.ROOT / "card.spice", rate.OSDI, corner, 1, 0, t, current, 3e-6, "out.txt")
     assert "set num_threads=1" in text
     assert ".param range_slow=1 blh_on=0 q=0" in text
+    assert ".option method=trap" in text
     assert text.count("\n+ ") == t.size + 1
 
 
