@@ -737,7 +737,10 @@ Rate runs stepped over pulses
    arrivals with no peak (make rate at 1771ee3). The same deck with trapezoidal integration in
    place of Gear, or with BLH low, kept every pulse; a 5 us maximum step did not help. The rate
    deck now integrates with the trapezoidal rule, and slota.rate fails a run that has no sample
-   inside some pulse.
+   inside some pulse. That check then failed the run at 1 Mcps in the 250 ns range with BLH high,
+where ngspice had stepped over 572 pulses with steps of some tens of nanoseconds (make rate at
+eb6a25d). The largest step is now a hundredth of the mean gap between arrivals, 10 ns at
+1 Mcps, and no run steps over a pulse.
 
 Records
 -------

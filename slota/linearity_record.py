@@ -340,7 +340,7 @@ def main(argv=None) -> int:
     model_note = (f"model fitted by python -m slota.model fit at each corner, charge amplifier "
                   f"from the {'/'.join(sorted(views))} csa_core; one ngspice session a corner "
                   f"and range, {len(CHARGES_FC)} charges from 0.1 to 45 fC")
-    bench_note = (f"transistors: signoff sim {CONFIG} linearity --corner C -j {args.jobs}, "
+    bench_note = (f"transistors: signoff sim {CONFIG} linearity model --corner C -j {args.jobs}, "
                   f"{'/'.join(sorted(bench_views))} csa_core and the other blocks schematic")
     fit_note = f"INL against the best-fit line from {FIT_LOW_FC:g} to {FIT_HIGH_FC:g} fC, " \
                "in % of the line at 40 fC"

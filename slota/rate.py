@@ -216,7 +216,7 @@ def classify(arrival_times, peak_times, peak_heights, isolated: float,
 # one run of the model
 
 def deck(card: Path, osdi: Path, corner: corners.Corner, range_slow: int, blh: int, times, current,
-         stop: float, output: str) -> str:
+         stop: float, output: str, largest: float = 20e-6) -> str:
     pwl = "\n".join(f"+ {t:.15e} {i:.9e}" for t, i in zip(times, current))
     return f"""SLOTA pile-up on the model, Poisson arrivals of {CHARGE:.4g} C
 .param vdd={corner.vdd:g}
@@ -240,7 +240,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=15
 save v(out)
-tran 2n {stop:.9e} 0 20u
+tran 2n {stop:.9e} 0 {largest:.3e}
 wrdata {output} v(out)
 .endc
 .end
@@ -258,7 +258,7 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
     stem = f"rate_{name}_blh_{holder}_{rate:.0f}"
     path = folder / f"{stem}.sp"
     path.write_text(deck(card, osdi, corner, RANGES[name], HOLDER[holder], times, current,
-                         float(every[-1] + SETTLE), f"{stem}.txt"))
+                         float(every[-1] + SETTLE), f"{stem}.txt", largest_step(rate)))
     output = folder / f"{stem}.txt"
     output.unlink(missing_ok=True)
     try:
@@ -268,6 +268,15 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
     table = read_table(output, min_rows=100)
     stepped_over(train, table.scale)
     return train, table.scale, table.column("out")
+
+
+def largest_step(rate: float) -> float:
+    """A hundredth of the mean gap between arrivals, at most 20 us.
+
+    At 1 Mcps with BLH high, ngspice stepped over 572 pulses of the train with steps of some
+    tens of nanoseconds, as if the source's breakpoints had gone; at 10 ns it cannot.
+    """
+    return min(20e-6, 0.01 / rate)
 
 
 def stepped_over(train, time) -> None:

@@ -212,6 +212,12 @@ def test_a_run_that_steps_over_a_pulse_fails():
     rate.stepped_over(train[:2], time)
 
 
+def test_largest_step_is_a_hundredth_of_the_gap_up_to_20_us():
+    assert rate.largest_step(1e6) == pytest.approx(10e-9)
+    assert rate.largest_step(1e3) == pytest.approx(10e-6)
+    assert rate.largest_step(10.0) == pytest.approx(20e-6)
+
+
 def test_baseline_shift_needs_enough_quiet_arrivals():
     count = rate.Count(pulses=8, resolved=np.ones(8), piled=0, off=0, baseline=np.array([1e-3]))
     with pytest.raises(RateError, match="quiet arrivals"):
