@@ -32,7 +32,7 @@ CROSSING_FIGURES := '^op\.(a_v|vgf_v|core_v|margin_)' '^pulse_.*\.(tpeak|gain_mv
 	'^linearity\.inl' '^undershoot\.undershoot' '_loop\.(pm|ugf)' '^noise_.*\.enc' \
 	'^range_switch\.(settle_us|excursion_mv|peak_error_pct)' '^startup\.settle_us'
 
-.PHONY: all tran noise test pytest signoff layout layout-png crossings pex model rate linearity datasheet clean
+.PHONY: all tran noise test pytest signoff layout layout-png crossings pex model rate linearity leakage datasheet clean
 
 all: test
 
@@ -129,6 +129,10 @@ rate: $(VENV)/ready layout
 linearity: $(VENV)/ready layout
 	signoff extract signoff/csa_core.toml csa_core
 	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.linearity_record
+
+# the 20 fC pulse from 0 to 20 nA of leakage at every sign-off corner, both ranges, BLH high and low
+leakage: $(VENV)/ready layout
+	$(PY) -m slota.leakage
 
 clean:
 	rm -rf build $(VENV)

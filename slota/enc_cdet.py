@@ -19,9 +19,10 @@ COLUMNS = ("range", "cdet_pf", "enc_e", "view")
 CORNER = "tt"
 
 
-def signoff_sim(config: str, benches, out: Path, corners: str, at: str | None = None,
-                jobs: int = 2) -> Path:
+def signoff_sim(config: str, benches, out: Path, corners: str, at=None, jobs: int = 2) -> Path:
     """Run signoff sim into ``out``, with its output in ``out``.log.
+
+    ``at`` is one NAME=VALUES text or a list of them, one --at each.
 
     signoff sim exits 1 when a row is missed, which is a figure and not a failed run, so only
     its other codes fail here. The caller checks that every point left its value.
@@ -30,8 +31,8 @@ def signoff_sim(config: str, benches, out: Path, corners: str, at: str | None = 
         raise RecordError("signoff is not on PATH")
     command = ["signoff", "sim", config, *benches, "--corner", corners, "-j", str(jobs),
                "--out", str(out)]
-    if at:
-        command += ["--at", at]
+    for one in [at] if isinstance(at, str) else at or []:
+        command += ["--at", one]
     out.parent.mkdir(parents=True, exist_ok=True)
     log = out.with_suffix(".log")
     print(" ".join(command), flush=True)
