@@ -33,7 +33,7 @@ CROSSING_FIGURES := '^op\.(a_v|vgf_v|core_v|margin_)' '^pulse_.*\.(tpeak|gain_mv
 	'^range_switch\.(settle_us|excursion_mv|peak_error_pct)' '^startup\.settle_us'
 
 .PHONY: all tran noise test pytest signoff layout layout-png crossings pex model rate linearity supply \
-	overload datasheet clean
+	overload leakage datasheet clean
 
 all: test
 
@@ -138,6 +138,10 @@ supply: $(VENV)/ready layout
 # OUT's recovery after 400 fC and 2 pC at tt, slow_cold and fast_hot, both ranges, BLH high
 overload: $(VENV)/ready layout
 	OPENBLAS_NUM_THREADS=1 $(PY) -m slota.overload record
+
+# the 20 fC pulse from 0 to 20 nA of leakage at every sign-off corner, both ranges, BLH high and low
+leakage: $(VENV)/ready layout
+	$(PY) -m slota.leakage
 
 clean:
 	rm -rf build $(VENV)
