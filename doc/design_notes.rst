@@ -740,7 +740,10 @@ Rate runs stepped over pulses
    inside some pulse. That check then failed the run at 1 Mcps in the 250 ns range with BLH high,
 where ngspice had stepped over 572 pulses with steps of some tens of nanoseconds (make rate at
 eb6a25d). The largest step is now a hundredth of the mean gap between arrivals, 10 ns at
-1 Mcps, and no run steps over a pulse.
+1 Mcps. Even so, the next make rate (at 3d4aa23) stepped over 1533 pulses in the 1 us range at
+10 kcps with BLH low, at a 1 us largest step, which had passed in the two runs before. The same
+deck at 0.5 us kept every pulse. A run that steps over a pulse is now repeated at half the step,
+at most twice, and the record gives each run's largest step.
 
 Records
 -------

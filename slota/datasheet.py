@@ -32,7 +32,7 @@ RECORD_FORMATS = {
     "pulse.csv": (pulses.COLUMNS, ("peak_mv", "tpeak_ns", "gain_mv_fc", "baseline_v")),
     "rate.csv": (rate_record.RATE_COLUMNS,
                  ("rate_cps", "pulses", "peak_shift_pct", "lost_pct", "baseline_shift_mv",
-                  "baseline_samples")),
+                  "baseline_samples", "largest_step_s")),
     "linearity.csv": (("corner", "range", "charge_fc", "model_peak_mv"), ("charge_fc", "model_peak_mv")),
     "linearity_summary.csv": (("corner", "range", "model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct"),
                               ("model_gain_mv_fc", "model_inl_pct", "transistor_inl_pct")),

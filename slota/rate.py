@@ -69,7 +69,8 @@ BEFORE = 1e-9       # s before the arrival
 MIN_BASELINE_SAMPLES = 5
 
 RATE_COLUMNS = ("range", "blh", "rate_cps", "pulses", "peak_shift_pct", "lost_pct",
-                "baseline_shift_mv", "baseline_samples")
+                "baseline_shift_mv", "baseline_samples", "largest_step_s")
+RETRIES = 2         # runs again at half the largest step after stepping over a pulse
 
 
 class RateError(Exception):
@@ -249,7 +250,7 @@ wrdata {output} v(out)
 
 def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name: str,
              holder: str, rate: float, pulses: int, seed: int):
-    """Arrivals (the reference first) and OUT of one run."""
+    """Arrivals (the reference first), OUT and the largest step of one run."""
     peaking = PEAKING[name]
     train = arrivals(rate, pulses, seed, TRAIN_AT)
     every = np.concatenate(([REFERENCE_AT], train))
@@ -257,17 +258,27 @@ def simulate(folder: Path, card: Path, osdi: Path, corner: corners.Corner, name:
                                       span=2 * peaking)
     stem = f"rate_{name}_blh_{holder}_{rate:.0f}"
     path = folder / f"{stem}.sp"
-    path.write_text(deck(card, osdi, corner, RANGES[name], HOLDER[holder], times, current,
-                         float(every[-1] + SETTLE), f"{stem}.txt", largest_step(rate)))
     output = folder / f"{stem}.txt"
-    output.unlink(missing_ok=True)
-    try:
-        ngspice(path, [output])
-    except BenchError as error:
-        raise RateError(str(error)) from None
-    table = read_table(output, min_rows=100)
-    stepped_over(train, table.scale)
-    return train, table.scale, table.column("out")
+    step = largest_step(rate)
+    for attempt in range(RETRIES + 1):
+        path.write_text(deck(card, osdi, corner, RANGES[name], HOLDER[holder], times, current,
+                             float(every[-1] + SETTLE), f"{stem}.txt", step))
+        output.unlink(missing_ok=True)
+        try:
+            ngspice(path, [output])
+        except BenchError as error:
+            raise RateError(str(error)) from None
+        table = read_table(output, min_rows=100)
+        try:
+            stepped_over(train, table.scale)
+            break
+        except RateError as error:
+            # the run is repeated at half the step, and fails for good after RETRIES
+            if attempt == RETRIES:
+                raise RateError(f"{stem}: {error}, also at a largest step of {step:.3g} s") from None
+            print(f"{stem}: {error}; again at a largest step of {step / 2:.3g} s", flush=True)
+            step /= 2
+    return train, table.scale, table.column("out"), step
 
 
 def largest_step(rate: float) -> float:
@@ -319,9 +330,10 @@ def quiet_baseline(train, time, out, baseline: float, peaking: float) -> np.ndar
 
 
 def run(folder: Path, card: Path, corner: corners.Corner, name: str, holder: str, rate: float,
-        pulses: int, seed: int) -> tuple[float, Count]:
-    train, time, out = simulate(folder, card, OSDI, corner, name, holder, rate, pulses, seed)
-    return measure(train, time, out, PEAKING[name])
+        pulses: int, seed: int) -> tuple[float, Count, float]:
+    train, time, out, step = simulate(folder, card, OSDI, corner, name, holder, rate, pulses, seed)
+    isolated, count = measure(train, time, out, PEAKING[name])
+    return isolated, count, step
 
 
 # fit, record and plot
@@ -413,11 +425,11 @@ def main(argv=None) -> int:
         print(f"{'range':<6} {'blh':<4} {'rate_cps':>9} {'pulses':>7} {'isolated_mv':>12} "
               f"{'peak_shift_pct':>15} {'lost_pct':>9} {'piled':>6} {'off':>5} "
               f"{'baseline_mv':>12} {'quiet':>6}")
-        for (name, holder, rate), (isolated, count) in zip(runs, results):
+        for (name, holder, rate), (isolated, count, step) in zip(runs, results):
             row = {"range": name, "blh": holder, "rate_cps": rate, "pulses": count.pulses,
                    "peak_shift_pct": count.peak_shift_pct, "lost_pct": count.lost_pct,
                    "baseline_shift_mv": count.baseline_shift_mv,
-                   "baseline_samples": int(count.baseline.size)}
+                   "baseline_samples": int(count.baseline.size), "largest_step_s": step}
             rows.append(row)
             print(f"{name:<6} {holder:<4} {rate:>9.0f} {count.pulses:>7d} {isolated * 1e3:>12.4f} "
                   f"{row['peak_shift_pct']:>15.3f} {row['lost_pct']:>9.2f} {count.piled:>6d} "
