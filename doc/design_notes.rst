@@ -762,3 +762,21 @@ OUT held low after a large charge
    and 109 and 474 mV low at tt. In the 1 us range at slow_cold OUT itself reaches its lower
    rail, for 16 us after 2 pC and 1.8 us after 400 fC (make overload at 4288422). Nothing was
    changed: the window is the specification's, and the datasheet gives the recovery times.
+
+Repeated time stamps in the leakage runs
+   The fixture's leakage source has a breakpoint at 10 us, where ngspice took several very small
+   steps, and wrdata printed them as one time at ten digits, so slota.waveform refused the trace
+   as a scale that does not increase. The leakage deck sets numdgt=15 before writing.
+
+Leakage peak read high from one coarse run
+   One 51 us run at a 20 ns largest step read the 250 ns range's peak up to 0.4% high and its
+   undershoot up to 0.03 points high, where 1 ns and 0.5 ns agreed within 0.02% (scratch decks).
+   The leakage deck now runs the pulse at 1 ns to 4 us and the tail at 50 ns to 51 us, and
+   slota.leakage joins them at 4 us, where the two must agree within 0.1% of the peak.
+
+Undershoot check too strict
+   The first check wanted the undershoot's extreme before the last 5 us of the run and flagged
+   17 points of a draft sweep, mostly BLH low at the slow corners, where the undershoot is below
+   0.003% of the peak and still creeping up at 51 us. Longer windows moved such readings by at
+   most 0.0005 points. The undershoot now counts as read when OUT lies within 0.05% of the peak
+   over the last 5 us and any undershoot still growing grows by less than 0.01 points.

@@ -15,7 +15,7 @@ import tomllib
 from datetime import datetime, timezone
 from pathlib import Path
 
-from slota import enc_cdet, overload, pulses, rate as rate_record, supply
+from slota import enc_cdet, leakage as leakage_record, overload, pulses, rate as rate_record, supply
 from slota.records import (ROOT, RecordError, core_view_of_run, parse_where, provenance,
                            read_record, read_signoff_values, write_record)
 
@@ -41,11 +41,12 @@ RECORD_FORMATS = {
                           ("transistor", "model")),
     "supply_summary.csv": (supply.SUMMARY_COLUMNS, ("peak_db", "peak_khz", "gain_100hz_db", "onoise_uv",
                                                     "enc_e", "vdd_noise_nv")),
+    "leakage.csv": (leakage_record.COLUMNS, ("leak_na",)),
     "overload.csv": (overload.COLUMNS, ("charge_fc", "baseline_v", "peak_mv", "recovery_us",
                                         "overshoot_mv", "out_rail_us", "core_rail_us", "in_min_v")),
 }
 PLOTS = ("block_diagram.png", "pulse.png", "enc_cdet.png", "linearity.png", "rate.png",
-         "supply.png", "overload.png", "csa_core_layout.png")
+         "supply.png", "overload.png", "leakage.png", "csa_core_layout.png")
 PNG_MAGIC = b"\x89PNG\r\n\x1a\n"
 
 RANGE_NAMES = {"fast": "250 ns", "slow": "1 us", "0": "250 ns", "1": "1 us"}
@@ -426,6 +427,59 @@ def number(value: float, digits: int) -> str:
     return f"{value:.{digits}f}"
 
 
+def _measured(leakage, **match) -> list[dict]:
+    rows = [row for row in leakage.select(**match) if row["status"] == "ok"]
+    for row in rows:
+        for key in ("peak_mv", "baseline_v", "peak_shift_pct"):
+            try:
+                row[key] = float(row[key])
+            except ValueError:
+                raise DatasheetError(f"{leakage.path}: {key} {row[key]!r} on a row marked ok") from None
+    return rows
+
+
+def peak_shift(leakage, corner: str, key: str, leak: float, blh: str = "high") -> float:
+    rows = [row for row in _measured(leakage, corner=corner, range=key, blh=blh) if row["leak_na"] == leak]
+    if len(rows) != 1:
+        raise DatasheetError(f"{leakage.path}: no measured {leak:g} nA at {corner}, {key}, BLH {blh}")
+    return rows[0]["peak_shift_pct"]
+
+
+def leakage_limits(leakage) -> dict[str, float]:
+    """The largest leakage, by corner, up to which the peak stays within 2% in both ranges."""
+    limits = {}
+    for corner in dict.fromkeys(row["corner"] for row in leakage.rows):
+        reach = []
+        for key in ("fast", "slow"):
+            rows = sorted(leakage.select(corner=corner, range=key, blh="high"), key=lambda r: r["leak_na"])
+            last = 0.0
+            for row in rows:
+                if row["status"] != "ok" or abs(float(row["peak_shift_pct"])) > 2.0:
+                    break
+                last = row["leak_na"]
+            reach.append(last)
+        limits[corner] = min(reach)
+    return limits
+
+
+def leakage_slopes(leakage, each: bool = False):
+    """OUT's baseline per nA with BLH low, fitted from 0 to 10 nA, in mV."""
+    import numpy as np
+    found = {}
+    for corner in dict.fromkeys(row["corner"] for row in leakage.rows):
+        for key in ("fast", "slow"):
+            rows = [row for row in _measured(leakage, corner=corner, range=key, blh="low")
+                    if row["leak_na"] <= 10]
+            if len(rows) < 3:
+                raise DatasheetError(f"{leakage.path}: too few measured points at {corner}, {key}")
+            slope = np.polyfit([r["leak_na"] for r in rows], [r["baseline_v"] for r in rows], 1)[0]
+            found.setdefault(corner, {})[key] = float(slope * 1e3)
+    if each:
+        return found
+    return {key: (min(v[key] for v in found.values()), max(v[key] for v in found.values()))
+            for key in ("fast", "slow")}
+
+
 def view_of(record) -> str:
     views = sorted({VIEW_NAMES.get(row["view"], row["view"]) for row in record.rows})
     return ", ".join(views) + (" with the other blocks as schematics" if "extracted core" in views else "")
@@ -505,6 +559,7 @@ def build(records: Path, doc: Path, output: Path) -> str:
     summary, model_fit = found["linearity_summary.csv"], found["model_fit.csv"]
     supply_summary, overloads = found["supply_summary.csv"], found["overload.csv"]
     compare = found["model_compare.csv"]
+    leakage = found["leakage.csv"]
     config, run_commit_name, run_date, verdict = RUN_LINE.match(signoff.comments[1]).groups()
     table, unmeasured = characteristics(signoff, spec_limits())
 
@@ -606,6 +661,24 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "at 0, 1 and 3 nA, and give the start-up time and the settling after a RANGE change at 0 "
         "and 3 nA, all with BLH high. Note that a larger leakage lowers the reset's resistance, so "
         "the CSA decays faster and the leakage adds more shot noise.")
+    add("")
+    held = leakage_limits(leakage)
+    worst = min(held, key=lambda corner: held[corner])
+    wide = sorted(corner for corner in held if held[corner] >= 10)
+    slopes = leakage_slopes(leakage)
+    add(f"Beyond the specified range, with BLH high, the 20 fC peak stays within 2% of its 1 nA "
+        f"value up to 10 nA or more at {', '.join(wide)} in both ranges, and up to "
+        f"{held[worst]:g} nA at {worst}, where the reset's drop closes the top of the CSA window "
+        f"({peak_shift(leakage, worst, 'fast', 5.0):+.1f}% at 5 nA and "
+        f"{peak_shift(leakage, worst, 'fast', 10.0):+.1f}% at 10 nA in the 250 ns range). "
+        + ("The charge amplifier stops, with no pulse at OUT, at "
+           + ", ".join(sorted({f"{row['leak_na']:g} nA at {row['corner']}" for row in leakage.rows
+                               if row["status"] != "ok"})) + ". "
+           if any(row["status"] != "ok" for row in leakage.rows) else "")
+        + f"With BLH low the OUT baseline moves by {slopes['fast'][0]:.1f} to "
+        f"{slopes['fast'][1]:.1f} mV per nA in the 250 ns range and {slopes['slow'][0]:.1f} to "
+        f"{slopes['slow'][1]:.1f} mV per nA in the 1 us range over the corners, and the holder "
+        "takes that out until its correction runs out of range. " + source(leakage))
     add("")
     add("### Reference current")
     add("")
@@ -795,6 +868,22 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "seeded Poisson arrivals of the 140 keV line. The baseline shift is OUT just before an "
         "arrival that follows five quiet peaking times, against OUT before the train. "
         + source(rate))
+    add("")
+    add("## Leakage")
+    add("")
+    add(f"![20 fC peak and OUT baseline against leakage]({relative('leakage.png')})")
+    add("")
+    add("| Corner | Peak within 2% of 1 nA, BLH high, up to (nA) | Peak at 10 nA, 250 ns / 1 us (%) | "
+        "Baseline, BLH low, 250 ns / 1 us (mV per nA) |")
+    add("|---|---|---|---|")
+    per_corner = leakage_slopes(leakage, each=True)
+    for corner, limit in held.items():
+        add(f"| {corner} | {limit:g} | {peak_shift(leakage, corner, 'fast', 10.0):+.2f} / "
+            f"{peak_shift(leakage, corner, 'slow', 10.0):+.2f} | "
+            f"{per_corner[corner]['fast']:.2f} / {per_corner[corner]['slow']:.2f} |")
+    add("")
+    add(f"On the {view_of(leakage)}. " + source(leakage)
+        + (f" {leakage.comments[1]}." if len(leakage.comments) > 1 else ""))
     add("")
     add("## Supply rejection")
     add("")

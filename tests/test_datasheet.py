@@ -17,7 +17,7 @@ from slota.records import ROOT, RecordError, parse_record, read_record
 STAND_INS = ROOT / "tests" / "cases" / "datasheet" / "records"
 EXTRACTED_CORE = ROOT / "tests" / "cases" / "csa_core_extracted.spice"
 PLOTS = ("pulse.png", "enc_cdet.png", "linearity.png", "rate.png", "supply.png", "overload.png",
-         "csa_core_layout.png")
+         "leakage.png", "csa_core_layout.png")
 CHANNEL_PINS = ("IN", "OUT", "RANGE", "BLH", "CAL", "CAL_EN", "IREF", "VDD", "VSS")
 MODE_ROWS = ("leak_peak", "baseline_leak", "baseline_mismatch", "blh_pm", "blh_burst",
              "blh_noise_share_250ns", "blh_noise_share_1us", "blh_off_gain", "blh_off_tpeak_250ns",
@@ -64,7 +64,7 @@ def test_datasheet_has_its_sections_and_rows(workspace):
                     "### Detector leakage", "### Reference current", "### Baseline holder",
                     "### Test charge", "### Changing the range", "### Supply", "### Overload",
                     "## Pulse shape", "## Noise against detector capacitance", "## Linearity",
-                    "## Counting rate", "## Supply rejection", "## Overload recovery",
+                    "## Counting rate", "## Leakage", "## Supply rejection", "## Overload recovery",
                     "## Model", "## Layout"):
         assert heading in lines, heading
     pin_lines = [line.split(" | ")[0][2:] for line in lines
@@ -114,10 +114,12 @@ def test_datasheet_has_its_sections_and_rows(workspace):
     assert "| tt | 1 us | 101.67, 102.37 | 0.69 | 986.8, 999.3 | 0.324, 0.286 |" in lines
     assert "| fast_hot | 250 ns | 112.12, 111.40 | 0.64 | 208.9, 207.0 |  |" in lines
     assert "2.9 nV/sqrt(Hz) in the 250 ns range (fast_cold)" in text
+    assert "| fast_hot | 3 | -35.24 / -33.72 | -1.96 / -8.46 |" in lines
+    assert "The charge amplifier stops, with no pulse at OUT, at 20 nA at fast_hot." in text
     assert "after 400 fC within 9 us (tt, 250 ns) to 36 us (fast_hot, 1 us)" in text
     for record in ("signoff_slota.csv", "pulse.csv", "enc_cdet.csv", "linearity_summary.csv",
                    "linearity.csv", "rate.csv", "model_fit.csv", "supply_summary.csv",
-                   "overload.csv", "model_compare.csv"):
+                   "overload.csv", "model_compare.csv", "leakage.csv"):
         assert f"Record {record}: test input for tests/test_datasheet.py" in text, record
     assert datasheet.check_png(doc / "block_diagram.png")[0] > 100
 
@@ -132,7 +134,8 @@ def test_main_writes_the_datasheet(workspace, capsys):
 
 @pytest.mark.parametrize("name", ["signoff_slota.csv", "enc_cdet.csv", "pulse.csv", "rate.csv",
                                   "linearity.csv", "linearity_summary.csv", "model_fit.csv",
-                                  "supply_summary.csv", "overload.csv", "model_compare.csv"])
+                                  "supply_summary.csv", "overload.csv", "model_compare.csv",
+                                  "leakage.csv"])
 def test_missing_record_fails_naming_it(workspace, capsys, name):
     records, doc = workspace
     (records / name).unlink()

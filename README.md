@@ -74,12 +74,14 @@ with the holder on.
 
 Every row of the specification and every own row is met at every corner, and `signoff run` on
 both configurations ends SIGNOFF PASS. The figures below come from the run of `signoff run
-signoff/slota.toml` inside `.ci/run` on a fresh clone at commit 139682e with an empty HOME
-(SIGNOFF PASS, 1579 s for the whole of CI on eight cores), recorded in
-`doc/records/signoff_slota.csv` by `make record-signoff`. In that run the CSA core is simulated
+signoff/slota.toml` inside `.ci/run` on a fresh clone at commit eb6a25d with an empty HOME
+(SIGNOFF PASS; 2830 s for the whole of CI, while the record runs shared the eight cores),
+recorded in
+`doc/records/signoff_slota.csv` by `make record-signoff`, which names 3d4aa23, the newest commit
+with the same cells and decks. Against the run at 139682e only model_peak moved. In the recorded run the CSA core is simulated
 from its extraction by Magic (capacitance only), the other blocks as schematics, and BLH is high
-in every bench but blh_off. model_peak compares the Verilog-A model, which has no holder and no
-injector yet, with that same netlist. The worst corner is the worst of tt, slow_cold, slow_hot,
+in every bench but blh_off. model_peak compares the Verilog-A model, with its holder and
+injector, with that same netlist. The worst corner is the worst of tt, slow_cold, slow_hot,
 fast_cold and fast_hot.
 
 | Row | Limit | tt | Worst corner | View |
@@ -100,7 +102,7 @@ fast_cold and fast_hot.
 | startup_1us | at most 500 us, 1 us range, slow corners | | 424.7 us, slow_cold; 448.4 us, slow_hot | extracted core |
 | startup_leak | at most 500 us, 1 us range, 0 and 3 nA | 289.9 us (0 nA), 284.6 us (3 nA) | 451.6 us, slow_hot, 0 nA; 441.9 us, slow_hot, 3 nA | extracted core |
 | power | at most 2 mW at tt | 1.211 mW | | extracted core |
-| model_peak | at most 5% | 0.76% (250 ns), 2.38% (1 us) | 3.26%, fast_cold, 1 us | model against extracted core |
+| model_peak | at most 5% | 0.20% (250 ns), 0.67% (1 us) | 0.75%, fast_hot, 250 ns | model against extracted core |
 | range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.050% | 0.115%, slow_hot | extracted core |
 | range_switch_excursion | at most 200 mV after a RANGE change | 22.5 mV | 29.8 mV, fast_hot | extracted core |
 | range_switch_settle | at most 200 us to stay within 1 mV of the new range's operating point, 1 nA | 69.8 us (to 1 us), 11.9 us (to 250 ns) | 83.1 us, slow_cold, to 1 us; 17.5 us, slow_hot, to 250 ns | extracted core |
@@ -136,9 +138,9 @@ corner), the holder, the injector and the trim cost 4.7 e at 250 ns and 3.4 e at
 holder holds OUT at V1RF with a mean offset of -1.43 mV and 0.49 mV rms over the 20 samples,
 while OUT itself still spreads by 3.51 mV rms with V1RF, which a tile shares among its channels.
 The holder's loop crosses unity gain between 3.3 kHz (fast_hot, 250 ns) and 31 kHz (fast_cold,
-1 us), read from the blh_loop runs of the same CI run. The model bench's
-peak error grew with the holder and the injector in the channel (0.17% and 1.47% at tt in the
-first release), because the model has neither yet.
+1 us), read from the blh_loop runs of the same CI run. The model now carries the holder and the
+injector, and its 20 fC peak lies within 0.03 to 0.75% of the channel's at every corner in
+that run (2.38% at tt in the 1 us range before).
 
 After a RANGE change with BLH high, OUT comes back within 1 mV of the new range's operating
 point within 41 to 97 us from 250 ns to 1 us and within 9 to 18 us from 1 us to 250 ns, at 0, 1
@@ -255,50 +257,79 @@ The branches run from the 10 uA reference less the bench's 1 MOhm, about 9 uA.
 `model/slota.va` is a continuous-time Verilog-A model for OpenVAF, written with ddt() and plain
 algebra only. The detector's current into IN is integrated on Cf with the reset's decay
 (tau_reset), then passes the loop's rise (tau_rise, with a share `tail` that settles with
-tau_tail) and a soft limit at the top of the CSA window (knee vtop). The follower's step and the
-pole-zero's copy of the reset current, which reaches X through its own lag (tau_copy) and leaves
-a share `residue` of the decay, drive the differentiator tau_d. The shaper amplifier integrates
-with tau_i, the output pole adds tau_o, and RANGE picks the 250 ns or the 1 us set. The module
-has IN, OUT, RANGE, IREF, VDD and VSS plus CORE, and the model card wraps it in a subcircuit with
-every pin of the channel, so it drops into the same fixture as the transistors. The card carries
-the pins BLH, CAL and CAL_EN, but it does not model the baseline holder or the test-charge
-injector yet. Nothing inside the card is connected to those three pins, so the model ignores BLH
-and a step on CAL injects no charge.
+tau_tail) and a soft limit at the top of the CSA window (knee vtop, sharpness `knee`). The
+follower's step and the pole-zero's copy of the reset current, which arrives through its own lag
+(tau_copy) and leaves a share `residue` of the decay, drive the differentiator tau_d. The shaper
+amplifier turns the differentiator's current into OUT through ri with the poles tau_i and
+tau_o, and RANGE picks the 250 ns or the 1 us set, including the follower's gain and the
+pole-zero, which the differentiator's load changes. With BLH high the holder integrates on its
+hold node (ch) a fast direction, exponential in the transconductor's output up to its cap,
+against the slow direction's constant sink, and returns g_hold times the hold voltage into SUM.
+The fast direction follows OUT down at once and comes back at a limited rate (depth, rate), as
+the transconductor's output does. With BLH low the correction is cut and the hold node parked at
+PG's level. With CAL_EN high a step on CAL reaches IN through cinj. The model's pins are the
+channel's plus CORE and the hold node, and the card wraps it in the channel's subcircuit, so it
+drops into the same fixture as the transistors. RANGE's one-way step on the hold node and the
+holder's start-up timer are not modelled: after power-up the model starts with its holder
+settled.
 
-`slota/model.py` fits it at one corner from two block runs through the kit's corner and the
-channel's netlist: the charge amplifier (extracted core) on its bias tree, with the differentiator
-as its load and X held, for the gain, decay, rise, knee and pole-zero; and the shaper from a step on
-FOL in both ranges, for its time constants and gain. The model bench in `signoff/slota.toml` runs
-this fit, compiles the model and runs the model and the channel with 20 fC in the range of each
-row entry. The model's input conductance went from 10 to 1 mS after the run above (see the design
-notes), so the table below comes from `signoff sim signoff/slota.toml model` at each corner at
-0759a00. The model's peak lies within 0.13 to 2.29% of the transistors', and its peaking time is
-4 to 9 ns early. The run at 7a72dc4 gave the same picture (0.14 to 2.24%).
+`slota/model.py` fits it at one corner from block runs through the kit's corner and the
+channel's netlist:
 
-| Corner | 250 ns: channel, model (mV) | error | 1 us: channel, model (mV) | error |
-|---|---|---|---|---|
-| tt | 100.65, 100.47 | 0.18% | 102.62, 104.19 | 1.53% |
-| slow_cold | 86.45, 86.32 | 0.15% | 89.51, 90.71 | 1.33% |
-| slow_hot | 88.21, 87.81 | 0.46% | 90.86, 91.47 | 0.67% |
-| fast_cold | 114.84, 114.69 | 0.13% | 116.11, 118.76 | 2.29% |
-| fast_hot | 113.40, 112.14 | 1.11% | 115.86, 116.14 | 0.24% |
+| Block run | Sets |
+|---|---|
+| CSA (extracted core) on its bias tree, with the injector on IN, driving the differentiator in one range into a held SUM; 20 fC, then 30 and 45 fC | gain, decay, rise, knee from the two large pulses, and the range's follower gain, pole-zero and tau_d from the current into SUM |
+| the shaper amplifier with the holder on, driven with that current | ri, tau_i, tau_o |
+| the shaper and holder at rest, BLH low and high | OUT's baseline, the park level |
+| the holder alone, hold node held, OUT swept and then stepped 0.2 V down for 3 us | the holder's current curve and its recovery, ch, g_hold |
+| the injector with IN held | cinj |
+
+The model bench in `signoff/slota.toml` runs this fit in the row's range, compiles the model
+and runs the model and the channel with 20 fC, and in the 1 us range also with 40 fC, where it
+prints OUT's largest move above its baseline, which the holder's recovery sets, for the model
+and the transistors (a figure that no row judges). `make linearity` runs the model bench at
+every corner and records the comparison in `doc/records/model_compare.csv`:
+
+| Corner | 250 ns: channel, model (mV) | error | 1 us: channel, model (mV) | error | 1 us recovery move: channel, model (mV) |
+|---|---|---|---|---|---|
+| tt | 99.40, 99.21 | 0.20% | 101.67, 102.36 | 0.68% | 0.324, 0.286 |
+| slow_cold | 85.45, 85.30 | 0.18% | 88.80, 89.06 | 0.29% | 0.209, 0.229 |
+| slow_hot | 87.30, 87.03 | 0.31% | 90.12, 90.47 | 0.38% | 0.155, 0.150 |
+| fast_cold | 113.20, 112.90 | 0.27% | 114.89, 115.45 | 0.49% | 0.611, 0.744 |
+| fast_hot | 112.12, 111.28 | 0.75% | 114.78, 114.81 | 0.03% | 0.384, 0.257 |
+
+The table comes from `make linearity` at 1771ee3 (run with `-j 4`). The model's 20 fC peak lies
+within 0.75% of the channel's at every corner (2.29% at fast_cold in the first release, 3.26%
+with the holder in the channel and none in the model), and its peaking time within 2 to 13 ns.
+The holder's recovery move comes out within 10% at tt, slow_cold and slow_hot, 22% high at
+fast_cold and 33% low at fast_hot; the design notes say what the model leaves out.
 
 `make model` fits and compiles at `CORNER` (a sign-off corner or a process), with `VDD` and `TEMP`
 overriding it when given, and prints each parameter with the view of the block run that set it.
-At tt (sign-off run above) the fit gives 5.04e12 V/C (Cf of 198 fF), tau_reset 6.31 us, a
-residue of 5.6% with a 0.34 us copy lag, and a knee 0.88 V above the zero-charge level. The
-shaper's three poles are 113 ns each at 250 ns and 517, 457 and 457 ns at 1 us.
 
-On the model, `make linearity` (at 0759a00, 48 charges from 0.1 to 45 fC, every corner, 15 min)
-gives an INL of at most 0.07% at four corners, against the transistors' 0.03 to 0.31%, and 1.31%
-at fast_hot, where the fitted knee bends the model more than the transistors (0.77%); the design
-notes have the cause. At the linearity bench's eight charges the model's peaks lie within 2.8% of
-the transistors'. `make rate` (at 0759a00, model fitted at tt, 2000 seeded arrivals of 4.83 fC a
-rate, 3.4 min) loses 0.65% of the pulses to pile-up at 10 kcps and 8.1% at 100 kcps in the
-250 ns range, and 3.2% and 32% in the 1 us range, with the resolved peak moving by 0.05 to 0.76%
-and 0.31 to 3.7%. `make enc-cdet` (at 4c3d50f, extracted core, tt) gives 112.9 to 181.5 e at
-250 ns and 148.0 to 178.2 e at 1 us for detectors from 0.5 to 3 pF. The datasheet tabulates all
-of them.
+On the model, `make linearity` (at 1771ee3, 48 charges from 0.1 to 45 fC at every corner) gives
+an INL of 0.05 to 0.12% at four corners, against the transistors' 0.01 to 0.32%. At fast_hot the
+model reads 1.33% (250 ns) and 1.31% (1 us) against the transistors' 0.75% and 0.76%, as with the
+first release's knee: fitting the knee from two large pulses matched CORE's peaks but not what
+reaches SUM, and the design notes have the cause. `make rate` (at 4338604, the model fitted at tt, 2000 seeded arrivals of
+4.83 fC a rate, BLH high and low) loses 0.70% of the pulses to pile-up at 10 kcps and 8.4%
+(BLH high) to 8.6% (low) at 100 kcps in the 250 ns range, and 3.3% and 32 to 33% in the 1 us
+range. At 100 kcps the baseline before a quiet arrival sits 0.22 mV (250 ns) and 0.30 mV (1 us)
+above the quiet baseline with BLH high, against 0.002 and -0.014 mV with BLH low, since the
+holder's slow direction runs while the pulses hold OUT down; at 1 Mcps in the 250 ns range that
+reaches 5.9 mV and the resolved peaks sit 15% low. One of the 20 runs stepped over pulses at its
+first step and was repeated at half of it. `make leakage` (at 8ca4b9e, 0 to 20 nA at every
+corner) holds the 20 fC peak within 2% of its 1 nA value with BLH high up to 10 nA or more at
+tt, slow_cold, slow_hot and fast_cold, and up to 3 nA at fast_hot, where it falls 6.4% at
+5 nA and 35% at 10 nA and the CSA stops at 20 nA. With BLH low the baseline moves by 1.9 to
+2.5 mV per nA (250 ns) and 8.0 to 10.6 mV per nA (1 us); with BLH high it stays within 0.06 mV
+up to 10 nA but at slow_cold, where the holder's correction runs out between 7 and 10 nA.
+`make supply` (at 4288422) gives VDD to OUT at 18.8 to 21.0 dB at its peak and 0.29 to
+0.32 dB at 100 Hz with BLH high or low, and white VDD noise of 2.9 nV/sqrt(Hz) (250 ns) and
+7.2 nV/sqrt(Hz) (1 us) adds 10% to the ENC at fast_cold, the lowest corner. `make overload`
+(at 4288422) brings OUT back within 1 mV in 6 to 36 us after 400 fC and 20 to 138 us after
+2 pC. `make enc-cdet` (at 4c3d50f, extracted core, tt) gives 112.9 to 181.5 e at 250 ns and
+148.0 to 178.2 e at 1 us for detectors from 0.5 to 3 pF. The datasheet tabulates all of them.
 
 ## Set-up
 
@@ -341,15 +372,20 @@ locked corners leave out (`benches/crossings.toml`, outside CI) and writes the t
 `build/crossings/table.md`. `make test` runs the pytest suite, builds the layout and then runs
 `signoff run` on each configuration in `signoff/`. With eight cores this takes about 27 minutes.
 
-The records behind the datasheet are make targets too long for CI. Each writes a CSV in
+The records behind the datasheet are make targets too long for CI. The benches that only records
+use (leakage, supply_rejection, overload) live in `benches/records.toml`, which includes
+`signoff/slota.toml` and which CI never runs. Each writes a CSV in
 `doc/records/` whose first line names the target, the commit and the date, and most draw a plot
 in `doc/`.
 
 | Target | Record | What it runs |
 |---|---|---|
 | `make model` | build/model/CORNER/ | the fit above, at one corner |
-| `make rate` | rate.csv, rate.png | seeded Poisson arrivals of the 140 keV line on the model fitted at CORNER |
-| `make linearity` | linearity.csv, linearity_summary.csv, model_fit.csv, linearity.png | the model from 0.1 to 45 fC at every corner, beside the transistors' linearity bench |
+| `make rate` | rate.csv, rate.png | seeded Poisson arrivals of the 140 keV line on the model fitted at CORNER, BLH high and low |
+| `make linearity` | linearity.csv, linearity_summary.csv, model_fit.csv, model_compare.csv, linearity.png | the model from 0.1 to 45 fC at every corner, beside the transistors' linearity bench, and the model bench at every corner |
+| `make leakage` | leakage.csv, leakage.png | the 20 fC pulse from 0 to 20 nA of leakage at every corner, both ranges, BLH high and low |
+| `make supply` | supply.csv, supply_summary.csv, supply.png | VDD to OUT from 100 Hz to 100 MHz at every corner, both ranges, BLH high and low, and the VDD noise that adds 10% to the ENC |
+| `make overload` | overload.csv, overload.png | 400 fC and 2 pC at tt, slow_cold and fast_hot, both ranges, BLH high: the time for OUT to come back within 1 mV |
 | `make enc-cdet` | enc_cdet.csv, enc_cdet.png | .noise on the extracted core at tt, detector from 0.5 to 3 pF |
 | `make pulses` | pulse.csv, pulse.png | the 20 fC pulse in both ranges at tt, slow_hot and fast_cold |
 | `make record-signoff` | signoff_slota.csv | copies the figures of the last whole `signoff run signoff/slota.toml` |
