@@ -349,3 +349,9 @@ holder's planned repair, by hand.
      - The settling bench runs 215 us at a 100 ns step, and the start-up bench's step went
        from 20 to 500 ns, each giving the figure of the finer step.
      - CI wall time printed by .ci/run
+   * - G1
+     - Start-up rows named no band (the bench uses 5 mV), and the overload note missed OUT's
+       brief first move above its baseline.
+     - minor
+     - The start-up rows give the 5 mV band, and the note names the move.
+     - datasheet tests

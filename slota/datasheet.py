@@ -75,6 +75,9 @@ PINS = (
     ("VSS", "supply", "0 V", "Ground and substrate."),
 )
 
+# the start-up bench's band (slota.settle's --tolerance in signoff/slota.toml)
+STARTUP_BAND = "from the end of a 10 us supply ramp until OUT stays within 5 mV of its final value"
+
 # parameter, row, parameters of the point, conditions, digits
 CHARACTERISTICS = (
     ("ENC", "enc_250ns", {}, "250 ns, 1 pF detector with 1 nA leakage", 1),
@@ -97,10 +100,10 @@ CHARACTERISTICS = (
     ("Shaper amplifier phase margin", "shaper_pm", {"range_slow": "0"}, "250 ns", 1),
     ("Shaper amplifier phase margin", "shaper_pm", {"range_slow": "1"}, "1 us", 1),
     ("Power", "power", {}, "1.8 V, 27 C, idle, reference included", 3),
-    ("Start-up time", "startup", {}, "250 ns range, from the end of a 10 us supply ramp", 0),
-    ("Start-up time", "startup_1us", {}, "1 us range, from the end of a 10 us supply ramp", 0),
-    ("Start-up time", "startup_leak", {"leak": "0"}, "1 us range, 0 nA", 0),
-    ("Start-up time", "startup_leak", {"leak": "3n"}, "1 us range, 3 nA", 0),
+    ("Start-up time", "startup", {}, f"250 ns range, {STARTUP_BAND}", 0),
+    ("Start-up time", "startup_1us", {}, f"1 us range, {STARTUP_BAND}", 0),
+    ("Start-up time", "startup_leak", {"leak": "0"}, f"1 us range, 0 nA, {STARTUP_BAND}", 0),
+    ("Start-up time", "startup_leak", {"leak": "3n"}, f"1 us range, 3 nA, {STARTUP_BAND}", 0),
     ("OUT settling after a RANGE change", "range_switch_settle", {"range_slow": "0"},
      "250 ns to 1 us, BLH high, 1 nA, within 1 mV of the new range's operating point", 1),
     ("OUT settling after a RANGE change", "range_switch_settle", {"range_slow": "1"},
@@ -686,7 +689,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
         "the source with 1 MOhm and 2 pF, and every figure here was made with that reference. "
         "The bias tree mirrors this current into every branch of the channel. Its filtered gate "
         "lines and the baseline holder's release, described below, set the start-up time in the "
-        "table above.")
+        "table above. OUT comes within 1 mV later than 500 us at slow_cold, because its last "
+        "millivolts follow V1RF, which settles more slowly.")
     add("")
     add("### Baseline holder")
     add("")
@@ -798,8 +802,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
                      f"{RANGE_NAMES[slowest['range']]})")
     lowest = min(overloads.rows, key=lambda row: row["in_min_v"])
     add("A charge beyond the top of the window drives CORE to VDD, and the CSA stays there until "
-        "the reset has carried the charge away. Meanwhile OUT sits below its baseline. With BLH "
-        "high, OUT comes back within 1 mV of its baseline " + " and ".join(parts) + ", with "
+        "the reset has carried the charge away. After a brief first move above its baseline, OUT "
+        "sits below it until the CSA has recovered. With BLH high, OUT comes back within 1 mV of its baseline " + " and ".join(parts) + ", with "
         f"at most {max(row['overshoot_mv'] for row in overloads.rows):.1f} mV of overshoot. "
         f"IN falls as low as {lowest['in_min_v']:.2f} V ({lowest['corner']}, "
         f"{lowest['charge_fc']:g} fC). No pad diode is modelled, and the input's junctions begin "

@@ -86,14 +86,20 @@ def test_datasheet_has_its_sections_and_rows(workspace):
             "99.8 (slow_hot) | us | at most 200 | extracted core |") in lines
     assert ("| OUT settling after a RANGE change | 1 us to 250 ns, BLH high, 0 nA | 11.4 (tt) | 11.4 | "
             "16.5 (slow_hot) | us | at most 200 | extracted core |") in lines
-    assert ("| Start-up time | 250 ns range, from the end of a 10 us supply ramp | 266 (tt) | 266 | "
-            "417 (slow_cold) | us | at most 500 | extracted core |") in lines
-    assert ("| Start-up time | 1 us range, from the end of a 10 us supply ramp | 425 (slow_cold) |  | "
-            "448 (slow_hot) | us | at most 500 | extracted core |") in lines
-    assert ("| Start-up time | 1 us range, 0 nA | 290 (tt) | 290 | 452 (slow_hot) | us | at most 500 | "
-            "extracted core |") in lines
-    assert ("| Start-up time | 1 us range, 3 nA | 285 (tt) | 285 | 442 (slow_hot) | us | at most 500 | "
-            "extracted core |") in lines
+    band = "from the end of a 10 us supply ramp until OUT stays within 5 mV of its final value"
+    assert (f"| Start-up time | 250 ns range, {band} | 266 (tt) | 266 | 417 (slow_cold) | us | "
+            "at most 500 | extracted core |") in lines
+    assert (f"| Start-up time | 1 us range, {band} | 425 (slow_cold) |  | 448 (slow_hot) | us | "
+            "at most 500 | extracted core |") in lines
+    assert (f"| Start-up time | 1 us range, 0 nA, {band} | 290 (tt) | 290 | 452 (slow_hot) | us | "
+            "at most 500 | extracted core |") in lines
+    assert (f"| Start-up time | 1 us range, 3 nA, {band} | 285 (tt) | 285 | 442 (slow_hot) | us | "
+            "at most 500 | extracted core |") in lines
+    assert ("OUT comes within 1 mV later than 500 us at slow_cold, because its last millivolts "
+            "follow V1RF, which settles more slowly.") in text
+    assert ("After a brief first move above its baseline, OUT sits below it until the CSA has "
+            "recovered.") in text
+    assert "Meanwhile OUT sits below its baseline" not in text
     assert "range_switch." not in text
     assert "at commit 0123abc (2026-01-01T00:00Z), which ended SIGNOFF OPEN" in text
     assert ("| OUT baseline less V1RF | 250 ns, BLH high, mismatch run, sigma of 20 samples at tt |  | "
@@ -297,7 +303,8 @@ def test_leakage_points_missing_from_the_record_are_named(workspace):
     unmeasured = next(line for line in lines if line.startswith("Not measured"))
     for words in ("OUT settling after a RANGE change (250 ns to 1 us, BLH high, 3 nA)",
                   "OUT settling after a RANGE change (1 us to 250 ns, BLH high, 3 nA)",
-                  "Start-up time (1 us range, 3 nA)"):
+                  "Start-up time (1 us range, 3 nA, from the end of a 10 us supply ramp until OUT "
+                  "stays within 5 mV of its final value)"):
         assert words in unmeasured, words
     assert "0 nA" not in unmeasured
 

@@ -98,9 +98,9 @@ fast_cold and fast_hot.
 | undershoot_mismatch | at most 3%, 20 samples at tt | | 0.54%, sample 6, 250 ns | extracted core |
 | csa_pm | at least 50 deg | 74.6 deg (0.5 pF) | 66.2 deg, slow_cold, 0.5 pF | extracted core |
 | shaper_pm | at least 55 deg | 100.7 deg (250 ns), 79.7 deg (1 us) | 68.3 deg, fast_hot, 1 us | schematic |
-| startup | at most 500 us, 250 ns range | 283.9 us | 440.2 us, slow_hot | extracted core |
-| startup_1us | at most 500 us, 1 us range, slow corners | | 424.7 us, slow_cold; 448.4 us, slow_hot | extracted core |
-| startup_leak | at most 500 us, 1 us range, 0 and 3 nA | 289.9 us (0 nA), 284.6 us (3 nA) | 451.6 us, slow_hot, 0 nA; 441.9 us, slow_hot, 3 nA | extracted core |
+| startup | at most 500 us, 250 ns range, OUT within 5 mV | 283.9 us | 440.2 us, slow_hot | extracted core |
+| startup_1us | at most 500 us, 1 us range, slow corners, OUT within 5 mV | | 424.7 us, slow_cold; 448.4 us, slow_hot | extracted core |
+| startup_leak | at most 500 us, 1 us range, 0 and 3 nA, OUT within 5 mV | 289.9 us (0 nA), 284.6 us (3 nA) | 451.6 us, slow_hot, 0 nA; 441.9 us, slow_hot, 3 nA | extracted core |
 | power | at most 2 mW at tt | 1.211 mW | | extracted core |
 | model_peak | at most 5% | 0.20% (250 ns), 0.67% (1 us) | 0.75%, fast_hot, 250 ns | model against extracted core |
 | range_switch_peak | at most 2%, 20 fC 20 us after a RANGE change | 0.050% | 0.115%, slow_hot | extracted core |
