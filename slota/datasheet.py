@@ -803,7 +803,8 @@ def build(records: Path, doc: Path, output: Path) -> str:
     lowest = min(overloads.rows, key=lambda row: row["in_min_v"])
     add("A charge beyond the top of the window drives CORE to VDD, and the CSA stays there until "
         "the reset has carried the charge away. After a brief first move above its baseline, OUT "
-        "sits below it until the CSA has recovered. With BLH high, OUT comes back within 1 mV of its baseline " + " and ".join(parts) + ", with "
+        "sits below it until the CSA has recovered. With BLH high, OUT comes back within 1 mV of "
+        "its baseline " + " and ".join(parts) + ", with "
         f"at most {max(row['overshoot_mv'] for row in overloads.rows):.1f} mV of overshoot. "
         f"IN falls as low as {lowest['in_min_v']:.2f} V ({lowest['corner']}, "
         f"{lowest['charge_fc']:g} fC). No pad diode is modelled, and the input's junctions begin "

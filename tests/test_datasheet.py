@@ -25,6 +25,8 @@ MODE_ROWS = ("leak_peak", "baseline_leak", "baseline_mismatch", "blh_pm", "blh_b
              "range_switch_settle", "range_switch_settle_leak", "startup_1us", "startup_leak",
              "blh_raise_settle")
 
+STARTUP_BAND = "from the end of a 10 us supply ramp until OUT stays within 5 mV of its final value"
+
 
 def tiny_png(path):
     import matplotlib
@@ -86,14 +88,13 @@ def test_datasheet_has_its_sections_and_rows(workspace):
             "99.8 (slow_hot) | us | at most 200 | extracted core |") in lines
     assert ("| OUT settling after a RANGE change | 1 us to 250 ns, BLH high, 0 nA | 11.4 (tt) | 11.4 | "
             "16.5 (slow_hot) | us | at most 200 | extracted core |") in lines
-    band = "from the end of a 10 us supply ramp until OUT stays within 5 mV of its final value"
-    assert (f"| Start-up time | 250 ns range, {band} | 266 (tt) | 266 | 417 (slow_cold) | us | "
+    assert (f"| Start-up time | 250 ns range, {STARTUP_BAND} | 266 (tt) | 266 | 417 (slow_cold) | us | "
             "at most 500 | extracted core |") in lines
-    assert (f"| Start-up time | 1 us range, {band} | 425 (slow_cold) |  | 448 (slow_hot) | us | "
+    assert (f"| Start-up time | 1 us range, {STARTUP_BAND} | 425 (slow_cold) |  | 448 (slow_hot) | us | "
             "at most 500 | extracted core |") in lines
-    assert (f"| Start-up time | 1 us range, 0 nA, {band} | 290 (tt) | 290 | 452 (slow_hot) | us | "
+    assert (f"| Start-up time | 1 us range, 0 nA, {STARTUP_BAND} | 290 (tt) | 290 | 452 (slow_hot) | us | "
             "at most 500 | extracted core |") in lines
-    assert (f"| Start-up time | 1 us range, 3 nA, {band} | 285 (tt) | 285 | 442 (slow_hot) | us | "
+    assert (f"| Start-up time | 1 us range, 3 nA, {STARTUP_BAND} | 285 (tt) | 285 | 442 (slow_hot) | us | "
             "at most 500 | extracted core |") in lines
     assert ("OUT comes within 1 mV later than 500 us at slow_cold, because its last millivolts "
             "follow V1RF, which settles more slowly.") in text
@@ -303,8 +304,7 @@ def test_leakage_points_missing_from_the_record_are_named(workspace):
     unmeasured = next(line for line in lines if line.startswith("Not measured"))
     for words in ("OUT settling after a RANGE change (250 ns to 1 us, BLH high, 3 nA)",
                   "OUT settling after a RANGE change (1 us to 250 ns, BLH high, 3 nA)",
-                  "Start-up time (1 us range, 3 nA, from the end of a 10 us supply ramp until OUT "
-                  "stays within 5 mV of its final value)"):
+                  f"Start-up time (1 us range, 3 nA, {STARTUP_BAND})"):
         assert words in unmeasured, words
     assert "0 nA" not in unmeasured
 
